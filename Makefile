@@ -1,0 +1,58 @@
+# guardref-tile: a test tile for characterising voltage references on shuttle runs.
+# `make` (or `make help`) lists the targets. Every target works on KIT (sky130 or sg13g2).
+
+KIT    ?= sky130
+PYTHON ?= python3
+VENV   := .venv
+PY     := $(VENV)/bin/python
+STAMP  := $(VENV)/.installed-$(shell cat requirements.txt | cksum | cut -d' ' -f1)
+
+.DEFAULT_GOAL := help
+.PHONY: help venv tools kitinfo extract size accept confirm run test unit clean
+
+help: ## list the targets (this text)
+	@echo "guardref-tile — KIT=$(KIT) (sky130 | sg13g2)"
+	@awk 'BEGIN{FS=":.*## "} /^[a-z][a-zA-Z_-]*:.*## / {printf "  make %-9s %s\n", $$1, $$2}' $(MAKEFILE_LIST)
+
+$(STAMP): requirements.txt
+	@command -v $(PYTHON) >/dev/null || { echo "error: $(PYTHON) not found (Python 3.11 is what this is tested with)"; exit 2; }
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -r requirements.txt
+	@rm -f $(VENV)/.installed-*; touch $@
+
+venv: $(STAMP) ## create .venv with the pinned Python packages of requirements.txt
+
+tools: ## check that ngspice and the kits (PDK_ROOT) are there
+	@command -v ngspice >/dev/null || { echo "error: ngspice not on PATH"; exit 2; }
+	@test -n "$$PDK_ROOT" || { echo "error: \$$PDK_ROOT is not set (the folder holding sky130A and ihp-sg13g2)"; exit 2; }
+	@ngspice -v 2>/dev/null | grep -m1 -o "ngspice-[0-9]*" ; echo "PDK_ROOT=$$PDK_ROOT"
+
+kitinfo: venv ## what the project reads from KIT (models, corners, devices)
+	@$(PY) -m guardref kitinfo --kit $(KIT)
+
+extract: venv tools ## device parameters of KIT over corners and temperature (build/KIT/devices)
+	$(PY) -m guardref extract --kit $(KIT)
+
+size: venv tools ## square-law start + model refinement -> build/KIT/vref/sizing/vref.spice
+	$(PY) -m guardref size --kit $(KIT)
+
+accept: size ## copy the sized netlist to designs/vref/KIT/vref.spice (the committed design)
+	cp build/$(KIT)/vref/sizing/vref.spice designs/vref/$(KIT)/vref.spice
+
+confirm: venv tools ## tt/27 C benches of the committed design against the hand analysis
+	$(PY) -m guardref confirm --kit $(KIT)
+
+run: venv tools ## the main job for KIT: extract, size, simulate, check, write the reports
+	$(PY) -m guardref extract --kit $(KIT)
+	$(PY) -m guardref size --kit $(KIT)
+	$(PY) -m guardref confirm --kit $(KIT) --netlist build/$(KIT)/vref/sizing/vref.spice
+
+unit: venv ## the unit tests alone (no kit needed)
+	$(PY) -m pytest -m "not kit"
+
+test: venv tools ## the CI check: unit tests and both kits' benches (pytest)
+	$(PY) -m pytest
+
+clean: ## remove build/ (simulations, layouts, extraction)
+	rm -rf build

@@ -1,0 +1,94 @@
+"""Kit descriptions (kits/<name>.yaml) resolved against $PDK_ROOT.
+
+A Kit knows how to write the model include for a corner, one transistor instance line,
+and which environment ngspice needs. Everything kit-specific the benches use comes from here.
+"""
+from __future__ import annotations
+
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+from . import ROOT, GuardrefError
+
+KITS_DIR = ROOT / "kits"
+
+
+def known_kits() -> list[str]:
+    return sorted(p.stem for p in KITS_DIR.glob("*.yaml"))
+
+
+@dataclass
+class Kit:
+    name: str
+    pdk_root: Path
+    data: dict = field(repr=False)
+
+    # --- paths -------------------------------------------------------------------------
+    @property
+    def model_lib(self) -> Path:
+        return self.pdk_root / self.data["model_lib"]
+
+    @property
+    def spiceinit(self) -> Path:
+        return self.pdk_root / self.data["spiceinit"]
+
+    @property
+    def vdd_nominal(self) -> float:
+        return float(self.data["vdd_nominal"])
+
+    @property
+    def limits(self) -> dict:
+        return self.data["limits"]
+
+    def env(self) -> dict:
+        env = dict(os.environ)
+        env["PDK_ROOT"] = str(self.pdk_root)
+        env.update({k: str(v) for k, v in self.data.get("env", {}).items()})
+        return env
+
+    # --- corners -----------------------------------------------------------------------
+    @property
+    def typical(self) -> str:
+        return self.data["corners"]["typical"]
+
+    @property
+    def process_corners(self) -> list[str]:
+        return list(self.data["corners"]["process"])
+
+    def mismatch_corner(self, corner: str | None = None) -> str:
+        return self.data["corners"]["mismatch"].format(corner=corner or self.typical)
+
+    def lib_line(self, corner: str) -> str:
+        return self.data["lib_line"].format(model_lib=self.model_lib, corner=corner)
+
+    # --- devices -----------------------------------------------------------------------
+    def model(self, kind: str) -> str:
+        return self.data["devices"][kind]
+
+    def probe(self, inst: str, kind: str, what: str) -> str:
+        """ngspice vector of a device figure (what: id | vth | vdsat) for instance path inst."""
+        pr = self.data["probe"]
+        return pr["path"].format(inst=inst.lower(), model=self.model(kind), param=pr[what])
+
+    def instance(self, name: str, kind: str, d: str, g: str, s: str, b: str, w: float, l: float) -> str:
+        """One transistor line; w and l in micrometres."""
+        return self.data["instance"].format(name=name, d=d, g=g, s=s, b=b, model=self.model(kind), w=w, l=l)
+
+
+def load_kit(name: str) -> Kit:
+    """Load kits/<name>.yaml and check that the kit is installed under $PDK_ROOT."""
+    path = KITS_DIR / f"{name}.yaml"
+    if not path.exists():
+        raise GuardrefError(f"unknown kit '{name}': known kits are {', '.join(known_kits())}")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise GuardrefError("$PDK_ROOT is not set: point it at the folder that holds sky130A and ihp-sg13g2")
+    data = yaml.safe_load(path.read_text())
+    kit = Kit(name=name, pdk_root=Path(root), data=data)
+    for what, p in (("model library", kit.model_lib), ("ngspice init file", kit.spiceinit)):
+        if not p.exists():
+            raise GuardrefError(f"kit '{name}': {what} not found at {p} (is {data['pdk_dir']} installed under $PDK_ROOT={root}?)")
+    return kit

@@ -1,0 +1,182 @@
+"""Sizing of the chain T1..T8: from the square-law equations to a sized netlist.
+
+1. hand_start(): the closed forms of guardref.vref.model give the aspect-ratio pattern
+   (branch ratios a1, r, s, rho) for supply independence (r m = 1, s = 1) and, where it exists,
+   the zero-TC weighting (k1 alpha_n = k2 alpha_p).
+2. refine(): SciPy differential evolution, seeded with that start, moves the four ratios on the
+   region-aware model (EKV + full body effect) so the worst TC over the process corners is
+   minimal while line regulation and every device's region hold. This is still hand analysis
+   (no simulator); the ngspice-in-the-loop optimiser of the sign-off takes over from its result.
+3. absolute_sizes(): each branch is scaled to a target current; W and L follow a unit rule
+   (W/L >= 1: L = l_unit, else W = w_unit), long channels become series stacks.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import asdict, dataclass, field
+
+import numpy as np
+from scipy.optimize import differential_evolution
+
+from . import model
+from .topology import Size
+
+BRANCHES = (("T1", "T2"), ("T3", "T4"), ("T5", "T6"), ("T7", "T8"))
+
+
+@dataclass
+class Target:
+    vdd: float                           # nominal supply, V
+    supply_rel: tuple = (0.9, 1.1)       # supply range relative to nominal
+    temps: tuple = (-20.0, 30.0, 80.0)   # temperatures the model is held at, C
+    i_branch: float = 0.5e-6             # branch current at tt, 27 C, nominal supply, A
+    line_max: float = 1.0                # %/V the model must meet (margin below the spec)
+    w_unit: float = 1.0                  # um, width of devices with W/L < 1
+    l_unit: float = 2.0                  # um, length of devices with W/L >= 1
+    sat_margin: float = 0.0              # V, required Vds - Vdsat of saturated devices
+    wl_max: float = 100.0                # widest aspect ratio drawn (branch current is capped)
+    wl_min: float = 1.0 / 400.0          # narrowest (longest) aspect ratio drawn
+
+
+@dataclass
+class Ratios:
+    a1: float    # (W/L)2 / (W/L)1
+    r: float     # sqrt((W/L)3 / (W/L)4)
+    s: float     # sqrt((W/L)5 / (W/L)6)
+    rho: float   # sqrt((W/L)8 / (W/L)7)
+
+    def wl(self) -> dict[str, float]:
+        """Unscaled aspect ratios with the branch ratios."""
+        return {"T1": 1.0, "T2": self.a1, "T3": self.r, "T4": 1.0 / self.r,
+                "T5": self.s, "T6": 1.0 / self.s, "T7": 1.0 / self.rho, "T8": self.rho}
+
+
+@dataclass
+class HandStart:
+    """The closed-form design point and what the equations say about it."""
+    nb: float          # linearised body factor at V3
+    kappa: float       # V3 / VTN
+    m: float
+    ratios: Ratios
+    k1: float
+    k2: float
+    zero_tc_feasible: bool
+    kappa_min: float   # VTP/VTN: T8 in strong inversion needs V3 > VTP
+    kappa_max: float   # alpha_p/alpha_n: zero TC needs kappa < alpha_p/alpha_n
+    vref: float
+    tc_ppm: float      # first-order TC at this point, ppm/K
+    notes: list = field(default_factory=list)
+
+
+def params_at(dev, temp: float) -> model.Params:
+    return model.Params(**dev.at(temp), temp=temp)
+
+
+def hand_start(dev, target: Target) -> HandStart:
+    """Closed-form start from the square law, at 27 C (dev: extract.DeviceParams of one corner)."""
+    p = params_at(dev, 27.0)
+    alpha_n, alpha_p = -dev.slope("vtn"), -dev.slope("vtp")
+    kmin, kmax = p.vtp / p.vtn, alpha_p / alpha_n
+    notes = []
+    feasible = kmax > kmin
+    if feasible:
+        # zero TC with T8 in strong inversion: kappa between the bounds; keep T8's overdrive
+        # small (V3 just above VTP) so VREF stays inside the supply, then rho from k1 an = k2 ap
+        kappa = kmin + 0.25 * (kmax - kmin)
+        rho = model.zero_tc_rho(kappa, alpha_n, alpha_p)
+    else:
+        notes.append(f"no zero-TC solution in strong inversion: alpha_p/alpha_n = {kmax:.2f} "
+                     f"< VTP/VTN = {kmin:.2f}")
+        kappa, rho = kmin, 1.0
+    v3 = kappa * p.vtn
+    nb = model.body_slope(p.gamma, p.phi, v3)
+    m = 1.0 / (nb * kappa)
+    if m * nb >= 1.0:
+        notes.append("m nb >= 1: T2 would be off; m clipped")
+        m = 0.95 / nb
+    a1 = model.branch1_a1(m, nb)
+    r = 1.0 / m
+    k1, k2 = model.k1_k2(rho, kappa)
+    vref = k1 * p.vtn - k2 * p.vtp
+    tc = model.tc_strong(rho, kappa, alpha_n, alpha_p) / vref * 1e6
+    return HandStart(nb, kappa, m, Ratios(a1, r, 1.0, rho), k1, k2, feasible, kmin, kmax, vref, tc, notes)
+
+
+def evaluate(ratios: Ratios, corners: dict, target: Target) -> dict:
+    """Model figures over corners x supplies x temperatures (corners: name -> DeviceParams)."""
+    vdds = [target.vdd * target.supply_rel[0], target.vdd, target.vdd * target.supply_rel[1]]
+    wl = ratios.wl()
+    worst = dict(tc_ppm=0.0, line_pct=0.0, sat_margin=1e9, triode_margin=1e9)
+    vref_tt = None
+    per_corner = {}
+    for name, dev in corners.items():
+        vr = np.zeros((len(vdds), len(target.temps)))
+        for j, t in enumerate(target.temps):
+            p = params_at(dev, t)
+            for i, vdd in enumerate(vdds):
+                nodes = model.solve_chain(p, wl, vdd)
+                vr[i, j] = nodes["vref"]
+                for dname, reg in model.regions(p, nodes, vdd).items():
+                    if dname == "T1":
+                        worst["triode_margin"] = min(worst["triode_margin"], reg["vdsat"] - reg["vds"])
+                    else:
+                        worst["sat_margin"] = min(worst["sat_margin"], reg["vds"] - reg["vdsat"])
+        mid = vr[1, list(target.temps).index(30.0)] if 30.0 in target.temps else vr[1].mean()
+        tc = max((row.max() - row.min()) / mid / (max(target.temps) - min(target.temps)) * 1e6 for row in vr)
+        line = max(abs(vr[-1, j] - vr[0, j]) / (vdds[-1] - vdds[0]) / mid * 100 for j in range(len(target.temps)))
+        per_corner[name] = dict(tc_ppm=tc, line_pct=line, vref=mid)
+        worst["tc_ppm"] = max(worst["tc_ppm"], tc)
+        worst["line_pct"] = max(worst["line_pct"], line)
+        if vref_tt is None:
+            vref_tt = mid
+    worst["vref_first_corner"] = vref_tt
+    worst["per_corner"] = per_corner
+    return worst
+
+
+def refine(start: Ratios, corners: dict, target: Target, maxiter: int = 40, seed: int = 1,
+           workers: int = 1) -> tuple[Ratios, dict]:
+    """Differential evolution on log-ratios, seeded at the hand start."""
+    x0 = np.log([start.a1, start.r, start.s, start.rho])
+    bounds = [(math.log(0.5), math.log(100)), (math.log(0.2), math.log(6)),
+              (math.log(0.2), math.log(5)), (math.log(0.5), math.log(30))]
+    x0 = np.clip(x0, [b[0] for b in bounds], [b[1] for b in bounds])
+
+    def cost(x):
+        try:
+            m = evaluate(Ratios(*np.exp(x)), corners, target)
+        except (ValueError, ZeroDivisionError, OverflowError):
+            return 1e7
+        return (m["tc_ppm"] + 500.0 * max(0.0, m["line_pct"] - target.line_max)
+                + 1e5 * max(0.0, target.sat_margin - m["sat_margin"])
+                + 1e5 * max(0.0, -m["triode_margin"]))
+    res = differential_evolution(cost, bounds, x0=x0, seed=seed, maxiter=maxiter, popsize=12,
+                                 tol=1e-4, polish=False, workers=workers, updating="deferred" if workers != 1 else "immediate")
+    best = Ratios(*np.exp(res.x))
+    return best, evaluate(best, corners, target)
+
+
+def absolute_sizes(ratios: Ratios, dev_tt, target: Target) -> dict[str, Size]:
+    """Scale each branch to target.i_branch at tt/27 C/nominal supply; W, L by the unit rule."""
+    p = params_at(dev_tt, 27.0)
+    wl = ratios.wl()
+    nodes = model.solve_chain(p, wl, target.vdd)
+    for b, (a, c) in enumerate(BRANCHES):
+        f = target.i_branch / nodes["i_branch"][b]
+        # a branch deep in weak inversion would need huge devices for the target current:
+        # cap the aspect ratios and let that branch run at less current
+        f = min(f, target.wl_max / max(wl[a], wl[c]))
+        f = max(f, target.wl_min / min(wl[a], wl[c]))
+        wl[a] *= f
+        wl[c] *= f
+    sizes = {}
+    for name, x in wl.items():
+        if x >= 1.0:
+            sizes[name] = Size(round(x * target.l_unit, 2), target.l_unit)
+        else:
+            sizes[name] = Size(target.w_unit, round(target.w_unit / x, 2))
+    return sizes
+
+
+def ratios_dict(r: Ratios) -> dict:
+    return asdict(r)
