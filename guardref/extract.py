@@ -1,17 +1,18 @@
-"""Device parameters for the hand analysis, extracted by simulation from the kit's own models.
+"""Device data for the hand analysis, extracted by simulation from the kit's own models.
 
-For a long diode-connected device (W=2 um, L=10 um: short-channel effects out of the way) the
-drain current is swept from weak to strong inversion at each temperature, and the EKV-style
-interpolation
+The kit's unit transistors (kits/<kit>.yaml `units`: every device of the reference is built of
+them, so the tables describe the very devices of the design) are swept in ngspice at every
+corner and temperature of the analysis:
 
-    I = 2 n^2 kp Ut^2 (W/L) ln^2(1 + exp((Vgs - VT) / (2 n Ut)))
+* diode-connected (so saturated), NMOS at several source-bulk voltages, PMOS with its bulk on its
+  source (own well, as in the reference): the saturation current density J(Vgs) = I/(W/L);
+* NMOS with its gate at the supply and the drain swept: the triode curves T1 works on.
 
-is used with it: in strong inversion it reduces to the square law I = (kp/2)(W/L)(Vgs - VT)^2
-of the hand analysis, in weak inversion to I ~ exp((Vgs - VT)/(n Ut)). VT and kp come from a
-square-law fit in strong inversion, n from the weak-inversion slope (see fit_ekv).
-The NMOS is also swept at several source-bulk voltages for the body effect
-VT(Vsb) = VT0 + gamma (sqrt(phi + Vsb) - sqrt(phi)). PMOS sit in their own wells (bulk tied to
-source), as in the reference, so only Vsb = 0 matters for them.
+From these come the square-law numbers of the closed forms (VT and kp from a straight-line fit of
+sqrt(2 I/(W/L)) in strong inversion, the body-effect gamma and 2phiF from VT(Vsb), the
+weak-inversion slope factor n), and the tables themselves, which the numeric model of
+guardref.vref.model interpolates (the gm/ID way: real device curves rather than a fitted model,
+because the kits' PMOS leave the square law far from where the reference works).
 """
 from __future__ import annotations
 
@@ -26,31 +27,25 @@ from .kits import Kit
 from .ngspice import Deck, run_many
 
 K_OVER_Q = 8.617333e-5  # V/K
-W_EXT, L_EXT = 2.0, 10.0  # um
-VSB_POINTS = (0.0, 0.2, 0.4, 0.6, 0.8)
-TEMPS = (-20.0, 0.0, 27.0, 50.0, 80.0)
+VSB_POINTS = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4)
+TEMPS = (-20.0, 5.0, 27.0, 30.0, 55.0, 80.0)
+TRIODE_GATE_REL = (0.85, 0.9, 0.95, 1.0, 1.05, 1.1, 1.15)   # T1's gate (= VDD) relative to nominal
+VSTEP = 0.005
 
 
 def ut(temp_c: float) -> float:
     return K_OVER_Q * (temp_c + 273.15)
 
 
-def ekv_current(vgs, vt, n, kp, temp_c, w_over_l):
-    """Saturated drain current; strong inversion: (kp/2)(W/L)(Vgs-VT)^2, weak: ~exp((Vgs-VT)/(n Ut))."""
-    u = ut(temp_c)
-    x = (np.asarray(vgs) - vt) / (2 * n * u)
-    return 2 * n * n * kp * u * u * w_over_l * np.logaddexp(0.0, x) ** 2
-
-
-def fit_ekv(vgs: np.ndarray, ids: np.ndarray, temp_c: float, w_over_l: float,
-            window=(0.1, 0.35), i_weak: float = 1e-9):
+def fit_square_law(vgs: np.ndarray, ids: np.ndarray, temp_c: float, w_over_l: float,
+                   window=(0.1, 0.35)):
     """VT, n, kp of a diode-connected sweep.
 
     VT and kp: straight-line fit of sqrt(2 I/(W/L)) against Vgs over a strong-inversion window
-    (window = overdrive range above a first estimate of VT from the steepest sqrt(I) point):
-    the square law the hand analysis uses. n: subthreshold slope at a current density of
-    i_weak A per square, deep enough in weak inversion. Returns (VT, n, kp, rms of the sqrt fit
-    relative to its range).
+    (overdrive range above a first estimate of VT from the steepest sqrt(I) point): the square
+    law of the hand analysis. n: the steepest weak-inversion slope, I ~ exp(Vgs/(n Ut)), read
+    where the device is saturated (Vgs > 5 Ut) and above the leakage floor (1 pA per square).
+    Returns (VT, n, kp, rms of the sqrt fit relative to its range).
     """
     ids = np.abs(ids)
     u = ut(temp_c)
@@ -63,63 +58,10 @@ def fit_ekv(vgs: np.ndarray, ids: np.ndarray, temp_c: float, w_over_l: float,
     vt, kp = -b / a, a * a
     rms = float(np.sqrt(np.mean((a * vgs[sel] + b - sq[sel]) ** 2)) / (np.ptp(sq[sel]) or 1))
     dens = ids / w_over_l
-    ok = (vgs > 5 * u) & (dens > 0)
-    lv = np.log(dens[ok])
-    slope = np.gradient(lv, vgs[ok])
-    k = int(np.argmin(np.abs(lv - np.log(i_weak))))
-    n = float(1.0 / (u * slope[k]))
+    ok = (vgs > 5 * u) & (dens > 1e-12)
+    slope = np.gradient(np.log(np.maximum(dens, 1e-30)), vgs)
+    n = float(1.0 / (u * slope[ok].max()))
     return float(vt), n, float(kp), rms
-
-
-def _deck(kit: Kit, corner: str) -> Deck:
-    vmax = kit.vdd_nominal * 1.1
-    lines = [f"* device extraction, {kit.name} {corner}", kit.lib_line(corner),
-             "VGSN dn sn 0", "VSB sn 0 0",
-             kit.instance("N1", "nmos", "dn", "dn", "sn", "0", W_EXT, L_EXT),
-             "VSGP 0 dp 0",
-             kit.instance("P1", "pmos", "dp", "dp", "0", "0", W_EXT, L_EXT),
-             ".control", "set wr_singlescale", "set wr_vecnames", "set noaskquit"]
-    outputs = []
-    for t in TEMPS:
-        lines.append(f"option temp={t}")
-        for k, vsb in enumerate(VSB_POINTS):
-            name = f"n_t{TEMPS.index(t)}_b{k}.txt"
-            lines += [f"alter VSB dc={vsb}", f"dc VGSN 0 {vmax:.3f} 0.005",
-                      "let idn = abs(i(VGSN))", f"wrdata {name} idn", "destroy all"]
-            outputs.append(name)
-        name = f"p_t{TEMPS.index(t)}.txt"
-        lines += ["alter VSB dc=0", f"dc VSGP 0 {vmax:.3f} 0.005", "let idp = abs(i(VSGP))",
-                  f"wrdata {name} idp", "destroy all"]
-        outputs.append(name)
-    lines += [".endc", ".end"]
-    return Deck(f"extract_{corner}", "\n".join(lines) + "\n", tuple(outputs))
-
-
-@dataclass
-class DeviceParams:
-    corner: str
-    temps: list            # degC
-    vtn: list              # V, at Vsb = 0
-    vtp: list              # V, magnitude
-    kpn: list              # A/V^2, square-law
-    kpp: list
-    nn: list               # subthreshold slope factors
-    np_: list
-    gamma: float           # V^0.5, at 27 C
-    phi: float             # V (2 phi_F), at 27 C
-    vtn_vsb: list          # VT(Vsb) at 27 C for VSB_POINTS
-    fit_rms: float         # worst rms log error of the fits
-
-    def at(self, temp_c: float) -> dict:
-        """Parameters interpolated (linearly) at a temperature."""
-        f = lambda ys: float(np.interp(temp_c, self.temps, ys))
-        return dict(vtn=f(self.vtn), vtp=f(self.vtp), kpn=f(self.kpn), kpp=f(self.kpp),
-                    nn=f(self.nn), np=f(self.np_), gamma=self.gamma, phi=self.phi)
-
-    def slope(self, key: str) -> float:
-        """Linear-fit temperature slope (V/K or 1/K-relative for kp) over the extraction range."""
-        ys = getattr(self, key)
-        return float(np.polyfit(self.temps, ys, 1)[0])
 
 
 def _fit_body(vsb, vt):
@@ -132,28 +74,110 @@ def _fit_body(vsb, vt):
     return float(r.x[0]), float(r.x[1])
 
 
+def _deck(kit: Kit, corner: str) -> Deck:
+    vnom = kit.vdd_nominal
+    (wn, ln), (wp, lp) = kit.unit("nmos"), kit.unit("pmos")
+    lines = [f"* device extraction, {kit.name} {corner}", kit.lib_line(corner),
+             "VGSN dn sn 0", "VSB sn 0 0",
+             kit.instance("N1", "nmos", "dn", "dn", "sn", "0", wn, ln),
+             "VSGP 0 dp 0",
+             kit.instance("P1", "pmos", "dp", "dp", "0", "0", wp, lp),
+             "VGT gt 0 0", "VDT dt 0 0",
+             kit.instance("N2", "nmos", "dt", "gt", "0", "0", wn, ln),
+             ".control", "set wr_singlescale", "set wr_vecnames", "set noaskquit"]
+    outputs = []
+    for i, t in enumerate(TEMPS):
+        lines.append(f"option temp={t}")
+        for k, vsb in enumerate(VSB_POINTS):
+            name = f"n_t{i}_b{k}.txt"
+            lines += [f"alter VSB dc={vsb}", f"dc VGSN 0 {vnom * 1.15:.3f} {VSTEP}",
+                      "let idn = abs(i(VGSN))", f"wrdata {name} idn", "destroy all"]
+            outputs.append(name)
+        name = f"p_t{i}.txt"
+        lines += ["alter VSB dc=0", f"dc VSGP 0 {vnom * 1.15:.3f} {VSTEP}", "let idp = abs(i(VSGP))",
+                  f"wrdata {name} idp", "destroy all"]
+        outputs.append(name)
+        for g, rel in enumerate(TRIODE_GATE_REL):
+            name = f"tri_t{i}_g{g}.txt"
+            lines += [f"alter VGT dc={vnom * rel:.4f}", f"dc VDT 0 {vnom * rel:.4f} {VSTEP}",
+                      "let idt = abs(i(VDT))", f"wrdata {name} idt", "destroy all"]
+            outputs.append(name)
+    lines += [".endc", ".end"]
+    return Deck(f"extract_{corner}", "\n".join(lines) + "\n", tuple(outputs))
+
+
+@dataclass
+class DeviceParams:
+    corner: str
+    temps: list            # C
+    vtn: list              # V, at Vsb = 0, square law
+    vtp: list              # V, magnitude, square law
+    kpn: list              # A/V^2, square law
+    kpp: list
+    nn: list               # weak-inversion slope factors
+    np_: list
+    gamma: float           # V^0.5, at 27 C
+    phi: float             # V (2 phi_F), at 27 C
+    vtn_vsb: list          # square-law VT(Vsb) at 27 C for VSB_POINTS
+    fit_rms: float         # worst relative rms of the square-law fits
+    vgs: list              # sweep grid of the tables, V
+    jn: list               # [temp][vsb][vgs] NMOS saturation current per square, A
+    jp: list               # [temp][vsg] PMOS saturation current per square, A
+    vdd_nominal: float
+    units: dict            # the unit transistors the tables describe
+    tri_gate: list         # gate voltages of the triode tables, V
+    tri: list              # [temp][gate][vds] NMOS triode current per square, A (vds on the vgs grid)
+
+    def at(self, temp_c: float) -> dict:
+        """Square-law parameters, linearly interpolated at a temperature."""
+        f = lambda ys: float(np.interp(temp_c, self.temps, ys))
+        return dict(vtn=f(self.vtn), vtp=f(self.vtp), kpn=f(self.kpn), kpp=f(self.kpp),
+                    nn=f(self.nn), np=f(self.np_), gamma=self.gamma, phi=self.phi)
+
+    def slope(self, key: str) -> float:
+        """Straight-line temperature slope over the extraction range (V/K for VT)."""
+        return float(np.polyfit(self.temps, getattr(self, key), 1)[0])
+
+
 def extract(kit: Kit, corners: list[str] | None = None) -> dict[str, DeviceParams]:
     corners = corners or kit.process_corners
     results = run_many(kit, [_deck(kit, c) for c in corners])
-    wl = W_EXT / L_EXT
+    wln = kit.unit("nmos")[0] / kit.unit("nmos")[1]
+    wlp = kit.unit("pmos")[0] / kit.unit("pmos")[1]
     out = {}
     for corner, res in zip(corners, results):
         vtn, vtp, kpn, kpp, nn, np_, rms = [], [], [], [], [], [], []
+        jn, jp, tri = [], [], []
         vt_body = []
+        vgs = None
         for i, t in enumerate(TEMPS):
-            tab = res.table(f"n_t{i}_b0.txt")
-            vt, n, kp, e = fit_ekv(tab["v-sweep"], tab["idn"], t, wl)
-            vtn.append(vt); nn.append(n); kpn.append(kp); rms.append(e)
+            jn_t = []
+            for k, vsb in enumerate(VSB_POINTS):
+                tab = res.table(f"n_t{i}_b{k}.txt")
+                vgs = tab["v-sweep"]
+                jn_t.append(np.abs(tab["idn"]) / wln)
+                if k == 0:
+                    vt, n, kp, e = fit_square_law(vgs, tab["idn"], t, wln)
+                    vtn.append(vt); nn.append(n); kpn.append(kp); rms.append(e)
+                if t == 27.0:
+                    vt_body.append(fit_square_law(vgs, tab["idn"], t, wln)[0])
+            jn.append(jn_t)
             tab = res.table(f"p_t{i}.txt")
-            vt, n, kp, e = fit_ekv(tab["v-sweep"], tab["idp"], t, wl)
+            jp.append(np.abs(tab["idp"]) / wlp)
+            vt, n, kp, e = fit_square_law(tab["v-sweep"], tab["idp"], t, wlp)
             vtp.append(vt); np_.append(n); kpp.append(kp); rms.append(e)
-            if t == 27.0:
-                for k, vsb in enumerate(VSB_POINTS):
-                    tab = res.table(f"n_t{i}_b{k}.txt")
-                    vt_body.append(fit_ekv(tab["v-sweep"], tab["idn"], t, wl)[0])
+            tri_t = []
+            for g, rel in enumerate(TRIODE_GATE_REL):
+                tab = res.table(f"tri_t{i}_g{g}.txt")
+                # resample on the common grid; beyond its own gate voltage the drain is not swept
+                tri_t.append(np.interp(vgs, tab["v-sweep"], np.abs(tab["idt"]) / wln))
+            tri.append(tri_t)
         gamma, phi = _fit_body(VSB_POINTS, vt_body)
-        out[corner] = DeviceParams(corner, list(TEMPS), vtn, vtp, kpn, kpp, nn, np_, gamma, phi,
-                                   vt_body, float(max(rms)))
+        out[corner] = DeviceParams(
+            corner, list(TEMPS), vtn, vtp, kpn, kpp, nn, np_, gamma, phi, vt_body, float(max(rms)),
+            [float(v) for v in vgs], np.array(jn).tolist(), np.array(jp).tolist(), kit.vdd_nominal,
+            {k: list(kit.unit(k)) for k in ("nmos", "pmos")},
+            [kit.vdd_nominal * r for r in TRIODE_GATE_REL], np.array(tri).tolist())
     return out
 
 
@@ -161,7 +185,7 @@ def save(kit: Kit, params: dict[str, DeviceParams]):
     folder = BUILD / kit.name / "devices"
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "params.json"
-    path.write_text(json.dumps({c: asdict(p) for c, p in params.items()}, indent=1))
+    path.write_text(json.dumps({c: asdict(p) for c, p in params.items()}))
     return path
 
 
@@ -169,4 +193,7 @@ def load(kit_name: str) -> dict[str, DeviceParams] | None:
     path = BUILD / kit_name / "devices" / "params.json"
     if not path.exists():
         return None
-    return {c: DeviceParams(**d) for c, d in json.loads(path.read_text()).items()}
+    try:
+        return {c: DeviceParams(**d) for c, d in json.loads(path.read_text()).items()}
+    except (TypeError, ValueError):
+        return None     # written by an older version of this file: extract again

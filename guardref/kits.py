@@ -73,9 +73,15 @@ class Kit:
         pr = self.data["probe"]
         return pr["path"].format(inst=inst.lower(), model=self.model(kind), param=pr[what])
 
-    def instance(self, name: str, kind: str, d: str, g: str, s: str, b: str, w: float, l: float) -> str:
-        """One transistor line; w and l in micrometres."""
-        return self.data["instance"].format(name=name, d=d, g=g, s=s, b=b, model=self.model(kind), w=w, l=l)
+    def instance(self, name: str, kind: str, d: str, g: str, s: str, b: str, w: float, l: float,
+                 m: int = 1) -> str:
+        """One transistor line; w and l in micrometres, m parallel devices."""
+        return self.data["instance"].format(name=name, d=d, g=g, s=s, b=b, model=self.model(kind), w=w, l=l, m=m)
+
+    def unit(self, kind: str) -> tuple[float, float]:
+        """The unit transistor (W, L in um) every device of that kind is built from."""
+        u = self.data["units"][kind]
+        return float(u["w"]), float(u["l"])
 
 
 def load_kit(name: str) -> Kit:

@@ -81,30 +81,21 @@ def _params(**kw):
     return model.Params(**base)
 
 
-def test_ekv_reduces_to_square_law():
-    p = _params()
-    i = model.nmos(p, 1.0, 1.5, 0.0, 2.0)                # Vov = 0.5 V, saturated
-    assert i == pytest.approx(0.5 * 200e-6 * 2.0 * 0.25, rel=0.05)
-    i_w = model.nmos(p, 0.3, 1.0, 0.0, 1.0)              # 200 mV below VT: weak inversion
-    i_w2 = model.nmos(p, 0.3 + 0.1, 1.0, 0.0, 1.0)
-    assert math.log(i_w2 / i_w) == pytest.approx(0.1 / (1.4 * p.ut), rel=0.1)
-
-
 def test_numeric_chain_matches_closed_form_in_strong_inversion():
-    """With body effect switched off (gamma=0, nb=1) and every device well in strong inversion, the
-    numeric solution must reproduce the closed forms of branches 1, 3 and 4."""
+    """With the square law in the numeric solver, body effect off (gamma=0, nb=1) and every device
+    in strong inversion, the numeric solution must reproduce the closed forms of all four branches."""
     p = _params(gamma=0.0, vtp=0.4, nn=1.0, np=1.0)
+    devs = model.SquareLawDevices(p)
     a1 = 8.0
     m = model.branch1_m(a1, 1.0)
     r, rho = 1 / m, 2.0
     wl = {"T1": 0.05, "T2": 0.05 * a1, "T3": r, "T4": 1 / r, "T5": 1.0, "T6": 1.0, "T7": 1 / rho, "T8": rho}
     vdd = 1.6   # T5 saturated needs V3 > (VDD - VTP)/2: at 2.0 V it would be in triode
-    n = model.solve_chain(p, wl, vdd)
-    assert n["v2"] == pytest.approx(m * (vdd - p.vtn), abs=5e-3)
-    v3 = r * p.vtn
-    assert n["v3"] == pytest.approx(v3, abs=1e-2)
-    assert vdd - n["v4"] == pytest.approx(n["v3"], abs=5e-3)
-    assert n["vref"] == pytest.approx(model.vref_strong(n["v3"], p.vtp, rho), abs=1e-2)
+    n = model.solve_chain(devs, wl, vdd)
+    assert n["v2"] == pytest.approx(m * (vdd - p.vtn), abs=1e-6)
+    assert n["v3"] == pytest.approx(r * p.vtn, abs=1e-6)
+    assert vdd - n["v4"] == pytest.approx(n["v3"], abs=1e-6)
+    assert n["vref"] == pytest.approx(model.vref_strong(n["v3"], p.vtp, rho), abs=1e-6)
 
 
 def test_hand_start_reports_infeasible_zero_tc():

@@ -22,7 +22,7 @@ def _template(name: str) -> str:
 
 def _source_segment(kit: Kit, name: str, sizes: dict[str, Size]) -> str:
     """Instance path of the segment at a device's source end (the device itself if not a stack)."""
-    ns = sizes[name].segments(kit)
+    ns = sizes[name].ns
     return f"xv.x{name}" if ns == 1 else f"xv.x{name}_{ns}"
 
 

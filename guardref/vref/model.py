@@ -11,9 +11,10 @@ effect VT(Vsb) = VT0 + (nb - 1) Vsb:
                = k1 VTN - k2 VTP,  k1 = rho kappa,  k2 = rho - 1
     zero TC    k1 alpha_n = k2 alpha_p   (alpha = -dVT/dT, both positive)
 
-The numeric solution uses, for every device, the EKV interpolation with the square law's VT and
-kp (so it is the square law in strong inversion), the subthreshold slope n in weak inversion,
-the full sqrt body effect and the triode region; each branch is solved for its middle node.
+The numeric solution takes each device's current from the kit's own curves, extracted by
+simulation (TableDevices: weak, moderate and strong inversion, the real body effect, T1's
+triode curves), and solves each branch for its middle node. SquareLawDevices puts the square
+law in the same solver, so the closed forms can be checked against it.
 """
 from __future__ import annotations
 
@@ -79,7 +80,7 @@ def tc_strong(rho, kappa, alpha_n, alpha_p):
 # ----------------------------------------------------------------- region-aware numeric model
 @dataclass
 class Params:
-    """Device parameters at one corner and temperature (from guardref.extract)."""
+    """Square-law parameters at one corner and temperature (from guardref.extract)."""
     vtn: float
     vtp: float
     kpn: float
@@ -95,46 +96,92 @@ class Params:
         return K_OVER_Q * (self.temp + 273.15)
 
 
-def _f(x: float) -> float:
-    """ln^2(1 + e^x), safe at both ends (scalar math: the solver calls it thousands of times)."""
-    if x < -30.0:
-        return math.exp(2.0 * max(x, -300.0))
-    if x > 30.0:
-        return x * x
-    return math.log1p(math.exp(x)) ** 2
+class SquareLawDevices:
+    """Device currents from the square law with the sqrt body effect (strong inversion only).
+
+    Used to check the numeric solver against the closed forms; the design uses TableDevices.
+    """
+
+    def __init__(self, p: Params):
+        self.p = p
+
+    def _vt(self, vsb):
+        p = self.p
+        return p.vtn + p.gamma * (math.sqrt(p.phi + max(vsb, 0.0)) - math.sqrt(p.phi))
+
+    def nmos_sat(self, vgs, vsb, wl):
+        vov = max(vgs - self._vt(vsb), 0.0)
+        return 0.5 * self.p.kpn * wl * vov * vov
+
+    def pmos_sat(self, vsg, wl):
+        vov = max(vsg - self.p.vtp, 0.0)
+        return 0.5 * self.p.kpp * wl * vov * vov
+
+    def nmos_triode(self, vgs, vds, wl):
+        vov = max(vgs - self.p.vtn, 0.0)
+        vds = min(vds, vov)
+        return self.p.kpn * wl * (vov * vds - 0.5 * vds * vds)
 
 
-def drain_current(vgs, vds, vsb, wl, vt0, kp, n, gamma, phi, ut):
-    """EKV interpolation: square law (triode and saturation) in strong, exponential in weak."""
-    vsb = max(vsb, 0.0)
-    vt = vt0 + gamma * (math.sqrt(phi + vsb) - math.sqrt(phi))
-    nb = 1.0 + gamma / (2.0 * math.sqrt(phi + vsb))
-    xf = (vgs - vt) / (2.0 * n * ut)
-    xr = (vgs - vt - nb * vds) / (2.0 * n * ut)
-    return 2.0 * n * n * kp * ut * ut * wl * (_f(xf) - _f(xr))
+class TableDevices:
+    """Device currents interpolated from the extraction tables at one temperature (the gm/ID way).
+
+    Saturation: J(Vgs, Vsb) of diode-connected devices, log-interpolated; triode (T1): the NMOS
+    drain sweeps with the gate at VDD. Temperatures between extraction points are interpolated.
+    """
+
+    def __init__(self, dev, temp: float):
+        from ..extract import VSB_POINTS
+        temps = np.array(dev.temps)
+        i = int(np.clip(np.searchsorted(temps, temp) - 1, 0, len(temps) - 2))
+        w = (temp - temps[i]) / (temps[i + 1] - temps[i])
+        ln = np.log(np.maximum(np.array(dev.jn), 1e-30))
+        lp = np.log(np.maximum(np.array(dev.jp), 1e-30))
+        tri = np.array(dev.tri)
+        self.vgs = np.array(dev.vgs)
+        self.ljn = (1 - w) * ln[i] + w * ln[i + 1]          # [vsb][vgs]
+        self.ljp = (1 - w) * lp[i] + w * lp[i + 1]          # [vgs]
+        self.tri = (1 - w) * tri[i] + w * tri[i + 1]         # [gate][vds]
+        self.vsb = np.array(VSB_POINTS)
+        self.gates = np.array(dev.tri_gate)
+
+    @staticmethod
+    def _between(grid, x):
+        k = int(np.clip(np.searchsorted(grid, x) - 1, 0, len(grid) - 2))
+        return k, float(np.clip((x - grid[k]) / (grid[k + 1] - grid[k]), 0.0, 1.0))
+
+    def nmos_sat(self, vgs, vsb, wl):
+        k, f = self._between(self.vsb, vsb)
+        a = np.interp(vgs, self.vgs, self.ljn[k])
+        b = np.interp(vgs, self.vgs, self.ljn[k + 1])
+        return wl * math.exp((1 - f) * a + f * b)
+
+    def pmos_sat(self, vsg, wl):
+        return wl * math.exp(np.interp(vsg, self.vgs, self.ljp))
+
+    def nmos_triode(self, vgs, vds, wl):
+        k, f = self._between(self.gates, vgs)
+        a = np.interp(vds, self.vgs, self.tri[k])
+        b = np.interp(vds, self.vgs, self.tri[k + 1])
+        return wl * ((1 - f) * a + f * b)
 
 
-def nmos(p: Params, vgs, vds, vsb, wl):
-    return drain_current(vgs, vds, vsb, wl, p.vtn, p.kpn, p.nn, p.gamma, p.phi, p.ut)
+def solve_chain(devs, wl: dict[str, float], vdd: float) -> dict:
+    """Node voltages and branch currents; devs: SquareLawDevices or TableDevices.
 
-
-def pmos(p: Params, vsg, vsd, wl):
-    # own well tied to source: no body effect
-    return drain_current(vsg, vsd, 0.0, wl, p.vtp, p.kpp, p.np, 0.0, 1.0, p.ut)
-
-
-def solve_chain(p: Params, wl: dict[str, float], vdd: float) -> dict:
-    """Node voltages and branch currents. wl: W/L of T1..T8."""
-    eps = 1e-9
+    Each branch is solved alone for its middle node (the branches meet only at gates). T1 is in
+    triode with its gate at VDD; the other devices are taken as saturated, which regions() checks.
+    """
+    eps = 1e-6
 
     def root(f):
-        return brentq(f, eps, vdd - eps, xtol=1e-10)
-    v2_ = root(lambda v: nmos(p, vdd, v, 0.0, wl["T1"]) - nmos(p, vdd - v, vdd - v, v, wl["T2"]))
-    v3_ = root(lambda v: nmos(p, v2_, v, 0.0, wl["T3"]) - nmos(p, vdd - v, vdd - v, v, wl["T4"]))
-    v4_ = root(lambda v: pmos(p, vdd - v3_, vdd - v, wl["T5"]) - pmos(p, v, v, wl["T6"]))
-    vr = root(lambda v: pmos(p, vdd - v4_, vdd - v, wl["T8"]) - pmos(p, v, v, wl["T7"]))
-    i = [float(nmos(p, vdd, v2_, 0.0, wl["T1"])), float(nmos(p, v2_, v3_, 0.0, wl["T3"])),
-         float(pmos(p, vdd - v3_, vdd - v4_, wl["T5"])), float(pmos(p, vr, vr, wl["T7"]))]
+        return brentq(f, eps, vdd - eps, xtol=1e-9)
+    v2_ = root(lambda v: devs.nmos_triode(vdd, v, wl["T1"]) - devs.nmos_sat(vdd - v, v, wl["T2"]))
+    v3_ = root(lambda v: devs.nmos_sat(v2_, 0.0, wl["T3"]) - devs.nmos_sat(vdd - v, v, wl["T4"]))
+    v4_ = root(lambda v: devs.pmos_sat(vdd - v3_, wl["T5"]) - devs.pmos_sat(v, wl["T6"]))
+    vr = root(lambda v: devs.pmos_sat(vdd - v4_, wl["T8"]) - devs.pmos_sat(v, wl["T7"]))
+    i = [devs.nmos_triode(vdd, v2_, wl["T1"]), devs.nmos_sat(v2_, 0.0, wl["T3"]),
+         devs.pmos_sat(vdd - v3_, wl["T5"]), devs.pmos_sat(vr, wl["T7"])]
     return dict(v2=v2_, v3=v3_, v4=v4_, vref=vr, i_branch=i, i_total=sum(i))
 
 
@@ -150,11 +197,10 @@ def terminal_voltages(nodes: dict, vdd: float) -> dict[str, tuple[float, float, 
 
 
 def regions(p: Params, nodes: dict, vdd: float) -> dict[str, dict]:
-    """Region of each device by the hand-analysis criteria.
+    """Region of each device by the hand-analysis criteria (square-law VT with body effect).
 
-    Overdrive Vov = Vgs - VT(Vsb). Weak inversion when Vov < -2 n Ut... (reported as 'weak'),
-    moderate when |Vov| < 2 n Ut, strong otherwise. Saturated when Vds > max(Vov/nb, 4 Ut);
-    otherwise triode.
+    Overdrive Vov = Vgs - VT(Vsb): weak inversion below -2 n Ut, moderate within +-2 n Ut,
+    strong above. Saturated when Vds > max(Vov/nb, 4 Ut), else triode.
     """
     out = {}
     for name, (vgs, vds, vsb) in terminal_voltages(nodes, vdd).items():

@@ -4,11 +4,11 @@
    (branch ratios a1, r, s, rho) for supply independence (r m = 1, s = 1) and, where it exists,
    the zero-TC weighting (k1 alpha_n = k2 alpha_p).
 2. refine(): SciPy differential evolution, seeded with that start, moves the four ratios on the
-   region-aware model (EKV + full body effect) so the worst TC over the process corners is
+   region-aware model (the kit's extracted device curves) so the worst TC over the corners is
    minimal while line regulation and every device's region hold. This is still hand analysis
    (no simulator); the ngspice-in-the-loop optimiser of the sign-off takes over from its result.
-3. absolute_sizes(): each branch is scaled to a target current; W and L follow a unit rule
-   (W/L >= 1: L = l_unit, else W = w_unit), long channels become series stacks.
+3. absolute_sizes(): each branch is scaled to a target current and every device is built of the
+   kit's unit transistor: ns units in series, m in parallel (to_units()).
 """
 from __future__ import annotations
 
@@ -31,8 +31,7 @@ class Target:
     temps: tuple = (-20.0, 30.0, 80.0)   # temperatures the model is held at, C
     i_branch: float = 0.5e-6             # branch current at tt, 27 C, nominal supply, A
     line_max: float = 1.0                # %/V the model must meet (margin below the spec)
-    w_unit: float = 1.0                  # um, width of devices with W/L < 1
-    l_unit: float = 2.0                  # um, length of devices with W/L >= 1
+    units: dict | None = None            # kind -> (W, L) of the unit transistor, um
     sat_margin: float = 0.0              # V, required Vds - Vdsat of saturated devices
     wl_max: float = 100.0                # widest aspect ratio drawn (branch current is capped)
     wl_min: float = 1.0 / 400.0          # narrowest (longest) aspect ratio drawn
@@ -69,6 +68,7 @@ class HandStart:
 
 
 def params_at(dev, temp: float) -> model.Params:
+    """Square-law parameters at a temperature (closed forms, region criteria)."""
     return model.Params(**dev.at(temp), temp=temp)
 
 
@@ -113,8 +113,9 @@ def evaluate(ratios: Ratios, corners: dict, target: Target) -> dict:
         vr = np.zeros((len(vdds), len(target.temps)))
         for j, t in enumerate(target.temps):
             p = params_at(dev, t)
+            devs = model.TableDevices(dev, t)
             for i, vdd in enumerate(vdds):
-                nodes = model.solve_chain(p, wl, vdd)
+                nodes = model.solve_chain(devs, wl, vdd)
                 vr[i, j] = nodes["vref"]
                 for dname, reg in model.regions(p, nodes, vdd).items():
                     if dname == "T1":
@@ -134,33 +135,69 @@ def evaluate(ratios: Ratios, corners: dict, target: Target) -> dict:
     return worst
 
 
-def refine(start: Ratios, corners: dict, target: Target, maxiter: int = 40, seed: int = 1,
-           workers: int = 1) -> tuple[Ratios, dict]:
-    """Differential evolution on log-ratios, seeded at the hand start."""
-    x0 = np.log([start.a1, start.r, start.s, start.rho])
-    bounds = [(math.log(0.5), math.log(100)), (math.log(0.2), math.log(6)),
-              (math.log(0.2), math.log(5)), (math.log(0.5), math.log(30))]
-    x0 = np.clip(x0, [b[0] for b in bounds], [b[1] for b in bounds])
+class _RefineCost:
+    """Cost of a log-ratio vector (a module-level class so worker processes can take it)."""
 
-    def cost(x):
+    def __init__(self, corners: dict, target: Target):
+        self.corners, self.target = corners, target
+
+    @staticmethod
+    def ratios(x) -> Ratios:
+        a1, r, rho = np.exp(x)
+        return Ratios(a1, r, 1.0, rho)
+
+    def __call__(self, x) -> float:
+        t = self.target
         try:
-            m = evaluate(Ratios(*np.exp(x)), corners, target)
+            m = evaluate(self.ratios(x), self.corners, t)
         except (ValueError, ZeroDivisionError, OverflowError):
             return 1e7
-        return (m["tc_ppm"] + 500.0 * max(0.0, m["line_pct"] - target.line_max)
-                + 1e5 * max(0.0, target.sat_margin - m["sat_margin"])
+        return (m["tc_ppm"] + 500.0 * max(0.0, m["line_pct"] - t.line_max)
+                + 1e5 * max(0.0, t.sat_margin - m["sat_margin"])
                 + 1e5 * max(0.0, -m["triode_margin"]))
+
+
+def refine(start: Ratios, corners: dict, target: Target, maxiter: int = 40, seed: int = 1,
+           workers: int | None = None) -> tuple[Ratios, dict]:
+    """Differential evolution on log(a1, r, rho), seeded at the hand start, over the cores.
+
+    s stays 1 (T5 = T6): that makes VDD - V4 = V3 at any inversion level, which is robust; the
+    model has no channel-length modulation, so a supply cancellation bought with s != 1 would be a
+    model artefact (tried: the model promised 1.8 %/V, ngspice measured 9 %/V).
+    """
+    from ..ngspice import workers as n_workers
+    x0 = np.log([start.a1, start.r, start.rho])
+    bounds = [(math.log(0.5), math.log(100)), (math.log(0.2), math.log(6)), (math.log(0.5), math.log(30))]
+    x0 = np.clip(x0, [b[0] for b in bounds], [b[1] for b in bounds])
+    cost = _RefineCost(corners, target)
     res = differential_evolution(cost, bounds, x0=x0, seed=seed, maxiter=maxiter, popsize=12,
-                                 tol=1e-4, polish=False, workers=workers, updating="deferred" if workers != 1 else "immediate")
-    best = Ratios(*np.exp(res.x))
+                                 tol=1e-4, polish=False, workers=workers or n_workers(),
+                                 updating="deferred")
+    best = cost.ratios(res.x)
     return best, evaluate(best, corners, target)
 
 
+def to_units(q: float, tol: float = 0.02, max_ns: int = 100, max_m: int = 200) -> tuple[int, int]:
+    """(ns, m) with m/ns closest to q: the fewest units within tol, else the closest ratio."""
+    best, best_err = (1, 1), math.inf
+    for ns in range(1, max_ns + 1):
+        m = max(1, round(q * ns))
+        if m > max_m:
+            break
+        err = abs(math.log(m / ns / q))
+        if err <= tol:
+            if best_err > tol or ns * m < best[0] * best[1]:
+                best, best_err = (ns, m), err
+        elif best_err > tol and err < best_err:
+            best, best_err = (ns, m), err
+    return best
+
+
 def absolute_sizes(ratios: Ratios, dev_tt, target: Target) -> dict[str, Size]:
-    """Scale each branch to target.i_branch at tt/27 C/nominal supply; W, L by the unit rule."""
-    p = params_at(dev_tt, 27.0)
+    """Scale each branch to target.i_branch at tt/27 C/nominal supply, then build each device of
+    unit transistors (target.units)."""
     wl = ratios.wl()
-    nodes = model.solve_chain(p, wl, target.vdd)
+    nodes = model.solve_chain(model.TableDevices(dev_tt, 27.0), wl, target.vdd)
     for b, (a, c) in enumerate(BRANCHES):
         f = target.i_branch / nodes["i_branch"][b]
         # a branch deep in weak inversion would need huge devices for the target current:
@@ -169,12 +206,22 @@ def absolute_sizes(ratios: Ratios, dev_tt, target: Target) -> dict[str, Size]:
         f = max(f, target.wl_min / min(wl[a], wl[c]))
         wl[a] *= f
         wl[c] *= f
+    from .topology import BY_NAME
     sizes = {}
-    for name, x in wl.items():
-        if x >= 1.0:
-            sizes[name] = Size(round(x * target.l_unit, 2), target.l_unit)
-        else:
-            sizes[name] = Size(target.w_unit, round(target.w_unit / x, 2))
+    for a, c in BRANCHES:
+        # the branch's current level may land anywhere near the target (loose), but the ratio
+        # between its two devices sets the voltages: that one is matched to 3 %
+        wa, la = target.units[BY_NAME[a].kind]
+        wc, lc = target.units[BY_NAME[c].kind]
+        small, big = (a, c) if wl[a] <= wl[c] else (c, a)
+        ws, ls = target.units[BY_NAME[small].kind]
+        ns, m = to_units(wl[small] / (ws / ls), tol=0.25)
+        sizes[small] = Size(ws, ls, ns, m)
+        wb, lb = target.units[BY_NAME[big].kind]
+        q = wl[big] / wl[small] * sizes[small].wl / (wb / lb)
+        ns, m = to_units(q, tol=0.03)
+        sizes[big] = Size(wb, lb, ns, m)
+    del wa, la, wc, lc
     return sizes
 
 

@@ -12,7 +12,6 @@ sharing gate and bulk (LVS sees the segments; the netlist names them Tk_1..Tk_n)
 """
 from __future__ import annotations
 
-import math
 from dataclasses import dataclass
 
 from ..kits import Kit
@@ -47,15 +46,24 @@ BY_NAME = {d.name: d for d in DEVICES}
 
 @dataclass
 class Size:
-    w: float   # um
-    l: float   # um, total channel length (a stack when longer than the kit's l_max)
+    w: float    # um, unit width
+    l: float    # um, unit length
+    ns: int = 1  # units in series
+    m: int = 1   # units in parallel at each series position
 
     @property
     def wl(self) -> float:
-        return self.w / self.l
+        return self.m * self.w / (self.ns * self.l)
 
-    def segments(self, kit: Kit) -> int:
-        return max(1, math.ceil(self.l / kit.limits["l_max"] - 1e-9))
+    @property
+    def gate_area(self) -> float:
+        return self.m * self.ns * self.w * self.l
+
+    def segments(self, kit: Kit | None = None) -> int:
+        return self.ns
+
+    def text(self) -> str:
+        return f"W={self.w:g} L={self.l:g} um, {self.ns} in series x {self.m} in parallel"
 
 
 def device_lines(kit: Kit, sizes: dict[str, Size], net=lambda n: n, prefix="") -> list[str]:
@@ -63,12 +71,12 @@ def device_lines(kit: Kit, sizes: dict[str, Size], net=lambda n: n, prefix="") -
     lines = []
     for dev in DEVICES:
         sz = sizes[dev.name]
-        ns = sz.segments(kit)
+        ns = sz.ns
         nodes = [net(dev.d)] + [f"{prefix}{dev.name.lower()}_s{i}" for i in range(1, ns)] + [net(dev.s)]
         for i in range(ns):
             name = dev.name if ns == 1 else f"{dev.name}_{i + 1}"
             lines.append(kit.instance(prefix + name, dev.kind, nodes[i], net(dev.g), nodes[i + 1], net(dev.b),
-                                      sz.w, sz.l / ns))
+                                      sz.w, sz.l, sz.m))
     return lines
 
 
@@ -80,7 +88,7 @@ def subckt(kit: Kit, sizes: dict[str, Size], header: str = "") -> str:
         out += [f"* {line}" for line in header.splitlines()]
     for dev in DEVICES:
         sz = sizes[dev.name]
-        out.append(f"* {dev.name} {dev.kind} W={sz.w:.4g} L={sz.l:.4g} um (x{sz.segments(kit)} in series)  {dev.role}")
+        out.append(f"* {dev.name} {dev.kind} W={sz.w:g} L={sz.l:g} ns={sz.ns} m={sz.m}  {dev.role}")
     out.append(".subckt vref " + " ".join(PINS))
     out += device_lines(kit, sizes)
     out.append(".ends vref")

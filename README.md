@@ -1,0 +1,53 @@
+# guardref-tile
+
+```sh
+make run      # the main job for the default kit (sky130): set up, extract, size, simulate, check, report
+make test     # the CI check (pytest): unit tests and both kits' benches; .ci/run calls it
+```
+
+Both set themselves up on a fresh machine: a virtual environment `.venv` with the pinned packages
+of `requirements.txt`. They need ngspice on `PATH` and the process kits under `$PDK_ROOT`
+(`sky130A`, `ihp-sg13g2`); a missing one stops them with a message saying which. `make` alone
+lists every target; every target takes `KIT=sky130` (default) or `KIT=sg13g2`.
+
+A small, reusable test tile for characterising voltage references on shuttle runs, on SKY130 and
+IHP SG13G2. Its central block is the resistorless, opamp-less eight-transistor threshold-difference
+reference (T1..T8, T1 in triode, T7/T8 giving VREF = k1·VTHN − k2·VTHP) of
+`shared/reference/000_53600f396720ff3c.txt`; the user's brief is `shared/reference/brief.md`.
+
+## Where things are
+
+| path | what |
+|---|---|
+| `spec/vref.yaml` | the specification: every row of the brief's table per kit (brief's figure, limit in force, reason for a revision) and the rows added at milestone 1 |
+| `docs/vref_hand_analysis.md` | reconstruction of the circuit, derivation, headroom and zero-TC analysis per kit, the reasons for each revision |
+| `docs/reports/` | generated: device parameters per kit, hand analysis against simulation |
+| `kits/<kit>.yaml` | what the project reads from each kit: model library, corners, mismatch switch, devices, unit transistors, limits |
+| `guardref/` | Python: kits, batch ngspice, device extraction, spec, flows |
+| `guardref/vref/` | the VREF block: topology, hand model and closed forms, sizing, benches |
+| `benches/vref/` | ngspice control scripts (templates filled from the spec) |
+| `designs/vref/` | sizing choices; the sized netlists once accepted (`make accept`) |
+| `tests/` | pytest: `cases/` holds inputs the project writes, `fixtures/` files taken from elsewhere |
+| `build/` | everything generated (git-ignored) |
+
+## Status
+
+Milestone 1 (issue 2): hand analysis, specification, sizing equations and the confirmation
+benches at tt/27 °C on both kits. The schematic sign-off over corners and Monte Carlo, the trim,
+the optimiser and the datasheets are the next issue; layout, the pump and the tile follow.
+
+## Dependencies
+
+Found on the machine (versions this was run with):
+
+| tool | version | used for |
+|---|---|---|
+| ngspice | 45 | every simulation |
+| Python | 3.11.7 | everything else |
+| sky130A (open_pdks) | as installed under `$PDK_ROOT` | `libs.tech/combined/sky130.lib.spice`, corners tt ss ff sf fs and their `_mm` twins |
+| ihp-sg13g2 | 0.3.0 (as installed under `$PDK_ROOT`) | `libs.tech/ngspice/models/cornerMOSlv.lib` with the PSP103 OSDI of `libs.tech/ngspice/osdi` |
+| Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8, xschem 3.4.7 | — | layout, LVS, DRC (later issues) |
+
+Python packages (pinned in `requirements.txt`, installed into `.venv` by `make venv`): numpy 2.4.6,
+scipy 1.17.1, optuna 5.1.0, matplotlib 3.11.2, PyYAML 6.0.5, pytest 9.2.0. Every package the
+brief names is served by PyPI here; none had to be replaced.

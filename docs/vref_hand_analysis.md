@@ -1,0 +1,214 @@
+# VREF hand analysis: the eight-transistor threshold-difference reference on SKY130 and SG13G2
+
+Milestone 1 of guardref-tile (issue 2). The paper is `shared/reference/000_53600f396720ff3c.txt`;
+its Fig. 1 and equations (2), (3), (5)–(11) were lost in conversion, so the circuit and every
+equation below are re-derived here from the text, the device table and device physics.
+Numbers marked *(measured)* come from `make extract KIT=<kit>` (tables in
+`docs/reports/<kit>_device_params.md`); numbers marked *(model)* from the region-aware model of
+`guardref/vref/model.py`; numbers marked *(sim)* from ngspice on the kit models, with the command
+that reproduces them.
+
+## 1. Reconstruction of Fig. 1
+
+### 1.1 What the text fixes
+
+| sentence of the paper | what it fixes |
+|---|---|
+| "transistors T2, T3 and T4 are saturated and T1 works in the triode region" | regions |
+| "since the currents of T1 and T2 are the same, the gate-source voltage of T1 will increase proportional to the increase in VDD" | T1 and T2 in series in one branch; T1's source at VSS and its gate at VDD (its VGS *is* VDD) |
+| "Therefore the voltage V2 will also increase" | V2 is the node between T1 and T2; T2 is the load above it, from VDD |
+| "the gate-source voltage of T3 increases with VDD due to its gate is connected to V2 … its drain current will increase" | T3's gate at V2 |
+| "the required increase in current through T3 is provided by the increase in T4's current. As a result V3 will remain constant" | T3 and T4 in series, V3 between them, T4 saturated and able to pass more current at a fixed V3: a diode from VDD |
+| "T5 and T6 (both are saturated) have to convert from a supply-independent threshold-referenced NMOS voltage (V3) relative to ground to a voltage relative to VDD … VDD–V4 will remain constant" | V3 drives a gate in branch 3; V4 is that branch's node; VDD−V4 copies V3 |
+| "T7 and T8 will act as a subtractor of both VTHN and VTHP which have different weighting factors" | branch 4 forms VREF = k1·VTHN − k2·VTHP from V4 |
+| "Due to Body effect affects the group of NMOS transistors, it is necessary to change slightly the relationship between sizes" | NMOS with their source above VSS (T2, T4): body effect enters the supply-independence condition |
+| "The PMOS transistors are on different wells so they are insensitive to Body effect" | PMOS whose source is not at VDD exist (stacked PMOS); each gets its own well tied to its source |
+| "the mobility factor can be totally cancelled if transistors NMOS are not combined with the PMOS in a same branch" | every branch holds one device type; branches couple through gates only |
+| "A startup circuit … is not necessary" | no positive feedback loop (a chain, not a loop) |
+| device table: T1 12/54.8, T2 54.8/12, T3 24.5/12, T4 12/24.5, T5 16.3/12, T6 12/16.3, T7 12/40, T8 40/12 | four pairs with reciprocal aspect ratios: T1/T2 a1 = (54.8/12)² = 20.9, T3/T4 r = 24.5/12 = 2.04, T5/T6 s = 16.3/12 = 1.36, T8/T7 ρ = 40/12 = 3.33 |
+
+### 1.2 The circuit kept
+
+```
+ VDD ──┬─────────────┬───────────────┬──────────────────┬───────────────
+       │             │               │                  │
+     T2 (N,diode)  T4 (N,diode)   T5 (P, g=v3)       T8 (P, g=v4)
+       │ v2          │ v3            │ v4               │ VREF
+     T1 (N,g=VDD)  T3 (N,g=v2)    T6 (P,diode to VSS, T7 (P, diode to VSS,
+       │  triode     │               │  well = v4)        │  well = VREF)
+ VSS ──┴─────────────┴───────────────┴──────────────────┴───────────────
+```
+
+`guardref/vref/topology.py` holds it; `designs/vref/<kit>/vref.spice` is the sized subcircuit
+`vref` with pins `VDD VSS VREF` (trim pins come with issue 3).
+
+### 1.3 Points that had to be decided
+
+| point | alternatives | kept | why |
+|---|---|---|---|
+| T2: NMOS diode from VDD, or PMOS diode | N: V2 = m(VDD−VTN) with body factor; P: V2 = VDD−VTP−… | **NMOS** | the paper keeps each branch one type (mobility cancels in branch 1); the "body effect in the NMOS group" needs an NMOS whose source is above VSS |
+| branch 2: T4 above V3 (diode from VDD) or below (at VSS) | T4 below as a diode: V3 fixed only if I3 is fixed, but I3 grows with V2 — contradicts "V3 constant"; T4 below with gate at VDD cannot be saturated; T3 above as a follower of V2 needs a sink whose current tracks VDD, which no saturated device at V3 gives | **T4 diode from VDD, T3 from V3 to VSS, gate at V2** | the only wiring where T3's current rises with VDD, T4 supplies it, both stay saturated and V3 can be flat: VDD − V3 − VT(V3) = r(V2 − VTN) |
+| branch 3: T5 NMOS sink + T6 PMOS diode at VDD, or two PMOS | mixed pair: VDD−V4 = VTP + √(µn/µp…)(V3−VTN): mobility ratio enters and VTP cancels later; PMOS pair (T5 from VDD with gate V3, T6 diode to VSS in its own well): VDD−V4 = V3 exactly when T5 ≡ T6 | **PMOS pair** | keeps one type per branch (mobility cancels), gives exactly "VDD−V4 constant", and is the only reading where a PMOS needs its own well (T6) |
+| branch 4: T8 from VDD gate V4, T7 diode to VSS (own well); or T7 NMOS | PMOS pair: VREF = VTP + ρ(VDD−V4−VTP) = ρκ·VTN − (ρ−1)·VTP; NMOS T7: VREF = VTN + …, no VTP at all | **PMOS pair** | the only one that forms k1·VTHN − k2·VTHP; with the table's ρ = 3.33 and κ = r/nb = 2.04/1.36 = 1.50: k1 = 5.0, k2 = 2.33, and with VTN ≈ 0.7 V, VTP ≈ 0.95 V the output is ≈ 1.2 V, the paper's 1.184 V |
+| which of T7/T8 is wide | T8 wide (ρ > 1) or T7 wide | **T8 wide** | ρ > 1 gives k2 > 0, a difference; the table's T8 40/12 vs T7 12/40 |
+| T5/T6 ratio | s = 1 or the table's 1.36 | **s = 1 in the equations, free for the optimiser** | s = 1 makes VDD−V4 = V3 at any inversion level; the table's 1.36 equals the paper's body constant and was probably a trim of its residual supply dependence |
+
+The alternatives were also checked against the four criteria the issue names:
+
+| reading | headroom | mobility cancels | zero-TC solvable | supply independence |
+|---|---|---|---|---|
+| kept (all four pairs single-type) | PMOS pair T5+T8 needs VDD > 2·VTP for strong inversion (§4) | yes, every branch | when αp/αn > VTP/VTN (§5) | exact in the square law (r·m = 1, s = 1) |
+| mixed branch 3 (N sink, P diode) | easy (VTP + Vdsat) | no (√(µn/µp) in VDD−V4) | no: VTP cancels in branch 4, VREF = VTP + c·(V3−VTN), a sum of two CTAT terms | yes |
+| NMOS T7 | easy | no | no VTP in VREF at all | yes |
+| T4 below V3 | — | yes | — | no: V3 moves with V2 |
+
+## 2. Device relations
+
+Square law (strong inversion), kp = µCox, β = kp·W/L, overdrive Vov = VGS − VT:
+
+- saturation (VDS ≥ Vov): I = ½β·Vov²
+- triode (VDS < Vov): I = β·(Vov·VDS − ½VDS²)
+- body effect (NMOS, bulk at VSS): VT(VSB) = VT0 + γ(√(2φF + VSB) − √(2φF)); linearised around a
+  working point, VT ≈ VT0 + (nb − 1)·VSB with nb = 1 + γ/(2√(2φF + VSB)). The paper's "constant
+  ≈ 1.36 which accounts for the body effect" is this nb.
+- temperature: VT(T) = VT(T0) − α·(T − T0) (paper eq. 1), α > 0 for both types (magnitudes);
+  µ(T) = µ(T0)(T/T0)^−m cancels wherever both devices of a branch are of one type.
+- weak inversion (used in §4–§6 where the square law fails): I ∝ β·exp(Vov/(n·Ut)), Ut = kT/q.
+
+## 3. The chain, branch by branch (square law, linearised body effect)
+
+**Branch 1** (T1 triode, gate at VDD; T2 diode from VDD, source at V2). With A = VDD − VTN and
+V2 = m·A, T2's overdrive is VDD − V2 − VTN − (nb−1)V2 = A(1 − nb·m). Equal currents:
+
+    β1·(A·V2 − V2²/2) = ½β2·(A − nb·V2)²   →   2m − m² = a1·(1 − nb·m)²,   a1 = β2/β1
+
+    m = [(a1·nb + 1) − √(1 + a1(2nb − 1))] / (1 + a1·nb²)
+
+Both sides are quadratic in A, so V2 = m·(VDD − VTN) *exactly* proportional to VDD − VTN, with m set
+by the aspect ratio a1 and nb alone. T1 stays in triode because m < 1; T2 is on because nb·m < 1.
+
+**Branch 2** (T3 saturated, gate at V2; T4 diode from VDD, source at V3). With r = √(β3/β4):
+
+    VDD − V3 − VT(V3) = r·(V2 − VTN)   →   V3 = [(VDD − VTN)(1 − r·m) + r·VTN] / nb
+
+**Supply independence of V3**: r·m = 1, then
+
+    V3 = (r/nb)·VTN = κ·VTN,    κ = r/nb = 1/(nb·m).
+
+The body effect of T2 and T4 is why "the sizes must shift from the ideal ratios": without it
+(nb = 1) the condition would be r = 1/m with m = 1 − 1/√(1 + a1); with nb > 1 both m (branch 1) and
+κ (branch 2) change, so a1 and r must be chosen with the nb of the actual working voltages (nb at
+V2 for T2, at V3 for T4; the numeric model keeps the two apart).
+
+**Branch 3** (T5 from VDD, gate at V3; T6 diode to VSS in its own well). With s = √(β5/β6):
+
+    V4 − VTP = s·(VDD − V3 − VTP)   →   VDD − V4 = (1 − s)(VDD − VTP) + s·V3;   s = 1:  VDD − V4 = V3.
+
+With T5 ≡ T6 the copy holds at any inversion level (same device, same current, both saturated,
+both with VSB = 0), only channel-length modulation spoils it. T5 is saturated while
+V3 ≥ (VDD − VTP)/2 (strong inversion) or VDD − V4 > 4Ut (weak).
+
+**Branch 4** (T8 from VDD, gate at V4; T7 diode to VSS in its own well). With ρ = √(β8/β7):
+
+    VREF = VTP + ρ·(VDD − V4 − VTP) = ρ·κ·VTN − (ρ − 1)·VTP = k1·VTN − k2·VTP,
+    k1 = ρ·κ = ρ·r/nb,   k2 = ρ − 1.
+
+T8 is saturated while VDD − VREF ≥ V3 − VTP.
+
+**Zero TC** (paper eqs. 10–11): dVREF/dT = −k1·αn + k2·αp = 0 ⇔ k1/k2 = αp/αn ⇔
+κ = (1 − 1/ρ)·αp/αn.
+
+**Current**: I = I1 + I3 + I5 + I8; each branch carries ½β·Vov² of its saturated device, scaled
+freely by the absolute W/L of the branch without moving any voltage (both devices of a branch scale
+together).
+
+**Line regulation and PSRR** vanish in this idealisation; what is left comes from (i) the sqrt body
+effect (nb differs between V2's and V3's swing, so r·m = 1 holds only at one VDD), (ii) the triode
+T1's deviation from the square law (mobility degradation at VGS = VDD), (iii) channel-length
+modulation of T3, T5/T6 (different VDS) and T8 (VDS = VDD − VREF), (iv) T5/T6 leaving
+saturation. DC PSRR = 20·log10(ΔVDD/ΔVREF); line regulation (%/V) = 100·ΔVREF/(VREF·ΔVDD), so
+PSRR = −20·log10(line/100·VREF): for VREF ≈ 0.8 V, 40 dB needs ≤ 1.25 %/V — the PSRR row is the
+tighter of the two.
+
+## 4. Numbers from the kits
+
+`make extract KIT=<kit>` sweeps the unit transistors every device is built of (kits/<kit>.yaml:
+NMOS W/L = 1/8 µm, PMOS 2/2 µm on both kits) at the five process corners and six temperatures.
+Full tables: `docs/reports/sky130_device_params.md`, `docs/reports/sg13g2_device_params.md`.
+Typical corner *(measured)*:
+
+| | SKY130 tt | SG13G2 mos_tt |
+|---|---|---|
+| VTN at −20 / 27 / 80 °C | 0.567 / 0.529 / 0.491 V | 0.230 / 0.191 / 0.142 V |
+| VTP (magnitude) at −20 / 27 / 80 °C | 1.049 / 0.964 / 0.867 V | 0.351 / 0.320 / 0.279 V |
+| αn = −dVTN/dT | 0.752 mV/K | 0.884 mV/K |
+| αp = −dVTP/dT | 1.815 mV/K | 0.719 mV/K |
+| kpn, kpp (27 °C) | 193, 58 µA/V² | 308, 75 µA/V² |
+| γ, 2φF (NMOS) | 0.454 V½, 0.96 V | 0.234 V½, 0.75 V |
+| weak-inversion n (N, P) | 1.49, 1.38 | 1.24, 1.21 |
+| VTP/VTN | 1.82 | 1.68 |
+| αp/αn | 2.41 | 0.81 |
+
+Across the corners αn and αp stay within 1 % of these values on both kits (the corners move
+the thresholds, not their slopes); VTN moves by ±33 mV (SKY130) and ±36 mV (SG13G2), VTP by
+±42 mV and ±49 mV. SKY130's `sf` corner measures as *fast N, slow P* (VTN 0.497 V, VTP 1.006 V),
+the opposite of the header comment in the kit's library; SG13G2's `mos_sf` is slow N, fast P as
+named.
+
+The kits' length limits: SKY130's model bins stop at L = 20.2 µm, SG13G2's lv models at
+L = 10 µm; the NMOS unit is 8 µm long and long channels (T1: L_eff of a few hundred µm) are
+series stacks of units, which both simulation and LVS see as separate transistors.
+
+## 5. Headroom and the zero-TC window
+
+### 5.1 Headroom at nominal −10 % and −20 °C
+
+The two NMOS branches need VDD > VT(V2) + V2 (branch 1) and VDD > VT(V3) + Vov4 + V3 (branch 2);
+both fit on both kits. The two PMOS branches share one constraint: with T5 ≡ T6, VSG8 = VDD − V4
+= V3 while VSG5 = VDD − V3, so
+
+    VSG5 + VSG8 = VDD.
+
+Both in strong inversion needs VDD > 2·VTP:
+
+| kit | VDD min | VTP at −20 °C | 2·VTP | both T5 and T8 strong? | what the chain does instead |
+|---|---|---|---|---|---|
+| SKY130 | 1.62 V | 1.049 V | 2.10 V | **no** (misses by 0.48 V) | T5/T6 strong (VSG5 = VDD − V3 ≈ 0.9–1.4 V), **T8 in weak inversion** (VSG8 = V3 ≈ 0.6–0.7 V, 0.35–0.45 V below VTP); T7, carrying T8's current at a density K times higher, in weak to moderate inversion |
+| SG13G2 | 1.08 V | 0.351 V | 0.70 V | yes, 0.38 V of overdrive to share | every device can be in strong inversion; T5 then needs V3 ≥ (VDD − VTP)/2, which at 1.32 V and 80 °C is 0.52 V |
+
+Regions at the corner of least headroom (1.62 V / 1.08 V, −20 °C), as the sized designs of §7 show
+them *(sim, `make confirm`)*: T1 triode; T2, T3, T4 saturated in strong inversion; T5, T6 saturated
+(strong on SG13G2, moderate–strong on SKY130); T7, T8 saturated, weak inversion on SKY130.
+
+### 5.2 Can the zero-TC ratio be met?
+
+In strong inversion VREF = k1·VTN − k2·VTP with k1 = ρκ, k2 = ρ − 1. Three conditions:
+
+1. T8 in strong inversion: V3 > VTP ⇔ κ > VTP/VTN;
+2. zero TC: κ = (1 − 1/ρ)·αp/αn < αp/αn;
+3. T3 on with V3 supply-independent: V2 = m(VDD − VTN) > VTN and κ = 1/(nb·m), so
+   κ < (VDD − VTN)/(nb·VTN).
+
+Writing VT(T) = VT0 − α·T (VT0: extrapolated to 0 K), the zero-TC output is
+VREF0 = k2·(αp/αn·VTN0 − VTP0), so a *positive* zero-TC reference exists only if
+αp/αn > VTP0/VTN0 — the relative temperature slope of |VTP| must exceed that of VTN.
+
+| kit | VTP/VTN | αp/αn | bound 3 at VDDmin, −20 °C (nb ≈ 1.16 / 1.07) | window for κ | verdict |
+|---|---|---|---|---|---|
+| SKY130 | 1.82 | 2.41 | (1.62 − 0.567)/(1.16·0.567) = 1.60 | 1.82 < κ < min(2.41, 1.60): **empty** | zero TC in strong inversion is impossible at 1.62 V by a margin of κ ≈ 0.2 (it opens above VDD ≈ 1.76 V at −20 °C); the design relies on weak inversion in T7/T8 |
+| SG13G2 | 1.68 | 0.81 | (1.08 − 0.230)/(1.07·0.230) = 3.45 | 1.68 < κ < 0.81: **empty at any supply** | VREF0 = k2·(0.81·0.456 − 0.536) V < 0: the weighted difference cancels only at a negative output |
+
+So on neither kit can the paper's mechanism, as the equations state it, give a first-order zero TC
+at the brief's supply range. How close can the chain get?
+
+* **SKY130.** With T8 in weak inversion, T7 and T8 carrying one current at densities in the ratio
+  K = (W/L)8/(W/L)7, VREF = V3 + n·Ut·ln K (both weak; VTP cancels) – a CTAT V3 = κ·VTN
+  (−κ·0.75 mV/K) plus a PTAT term (+n·k/q·ln K = 0.119·ln K mV/K). κ > 1 always (T2 on needs
+  nb·m < 1), so ln K ≥ 6.3 (K ≈ 550) at κ = 1: VREF ≥ VTN + 0.22 V ≈ 0.75 V, close to VTP at 80 °C
+  (0.87 V), so T7 reaches moderate inversion and the PTAT term bends: the first-order
+  cancellation leaves a curvature residue which the corners move. The exploration of §7 measures
+  what is left.
+* **SG13G2.** VTP/VTN is large and αp/αn small; the CTAT of V3 (κ·0.88 mV/K with κ ≥ 2.7 for T5's
+  saturation, about −2.4 mV/K) can only be fought by a PTAT n·Ut·ln K term from weak inversion in
+  T7/T8, which needs V3 < VTP − 2nUt ≈ 0.24 V — but T5's saturation needs V3 ≥ 0.52 V. The two
+  demands exclude each other; the chain's TC is that of a threshold monitor, −αn/VTN-like.
