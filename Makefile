@@ -8,7 +8,7 @@ PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.installed-$(shell cat requirements.txt | cksum | cut -d' ' -f1)
 
 .DEFAULT_GOAL := help
-.PHONY: help venv tools kitinfo extract size accept confirm run test unit clean
+.PHONY: help venv tools kitinfo extract size accept confirm feasibility run test unit clean
 
 help: ## list the targets (this text)
 	@echo "guardref-tile — KIT=$(KIT) (sky130 | sg13g2)"
@@ -42,6 +42,9 @@ accept: size ## copy the sized netlist to designs/vref/KIT/vref.spice (the commi
 
 confirm: venv tools ## tt/27 C benches of the committed design against the hand analysis
 	$(PY) -m guardref confirm --kit $(KIT)
+
+feasibility: venv tools ## evidence behind the spec revisions -> docs/reports/KIT_vref_feasibility.md
+	$(PY) -m guardref feasibility --kit $(KIT)
 
 run: venv tools ## the main job for KIT: extract, size, simulate, check, write the reports
 	$(PY) -m guardref extract --kit $(KIT)

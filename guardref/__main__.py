@@ -13,6 +13,7 @@ def main(argv=None) -> int:
     for name, help_ in (("extract", "device parameters (VT, kp, n, body effect) over corners and temperature"),
                         ("size", "hand-analysis sizing of T1..T8; writes build/<kit>/vref/sizing/vref.spice"),
                         ("confirm", "tt/27 C benches against the hand analysis; writes the report"),
+                        ("feasibility", "corner figures and model fronts behind the spec revisions"),
                         ("kitinfo", "what the project reads from a kit")):
         p = sub.add_parser(name, help=help_)
         p.add_argument("--kit", default="sky130")
@@ -32,6 +33,9 @@ def main(argv=None) -> int:
         elif args.cmd == "size":
             from .flows import size_flow
             size_flow(args.kit)
+        elif args.cmd == "feasibility":
+            from .flows import feasibility_flow
+            feasibility_flow(args.kit)
         elif args.cmd == "confirm":
             from .flows import confirm_flow
             if not confirm_flow(args.kit, args.netlist):

@@ -25,29 +25,29 @@ rows:
     brief: 150
     kits:
       sky130: {limit: 200, revised: milestone 1,
-               reason: "Hand analysis 5.2: zero TC in strong inversion needs VTP/VTN (1.82) < kappa < alpha_p/alpha_n (2.41) and, for T3 to conduct with V3 supply-independent, kappa < (VDDmin - VTN)/(nb VTN) = 1.60 at 1.62 V and -20 C: the window is empty. T8 must then work in weak inversion and the CTAT V3 is cancelled by the PTAT n Ut ln K of T7/T8; since kappa > 1 (T2 on), VREF reaches VTP at the hot end, T7 enters moderate inversion and the PTAT slope bends with temperature and process. Section 7: the best design found held 127-177 ppm/C over the five corners (the model's best over corners: 142-300); 200 ppm/C is that worst corner with room for the mismatch spread of section 8."}
+               reason: "Hand analysis 5.2: zero TC in strong inversion needs VTP/VTN (1.82) < kappa < alpha_p/alpha_n (2.41) and, for T3 to conduct with V3 supply-independent, kappa < (VDDmin - VTN)/(nb VTN) = 1.60 at 1.62 V and -20 C: the window is empty. T8 must then work in weak inversion and the CTAT V3 is cancelled by the PTAT n Ut ln K of T7/T8; since kappa > 1 (T2 on), VREF reaches VTP at the hot end, T7 enters moderate inversion and the PTAT slope bends with temperature and process. Section 7 (docs/reports/sky130_vref_feasibility.md): the best simulated design holds 128-171 ppm/C over the five corners, the model's front 268-302; 200 ppm/C is that worst corner with room for the mismatch spread of section 8."}
       sg13g2: {limit: 3000, revised: milestone 1,
-               reason: "Hand analysis 5.2: alpha_p/alpha_n = 0.81 < VTP/VTN = 1.68 at every corner, so the weighted difference k1 VTN - k2 VTP has zero TC only at a negative output; with T8 in strong inversion the relative TC is a weighted mean of alpha_n/VTN (4600 ppm/C) and alpha_p/VTP (2250 ppm/C), and T5's saturation (V3 >= 0.52 V) rules out the weak-inversion PTAT of T7/T8. Section 7: on the model's corner-by-corner Pareto front TC falls from 3417 to 2565 to 1454 ppm/C as line regulation is let go from 25 to 30 to 36 %/V; at the line limit in force (30 %/V) 2565 ppm/C, and the milestone design showed simulation 40 % above the model at the ff corner: 3000 ppm/C. On SG13G2 the block is a threshold monitor, not a reference."}
+               reason: "Hand analysis 5.2: alpha_p/alpha_n = 0.81 < VTP/VTN = 1.68 at every corner, so the weighted difference k1 VTN - k2 VTP has zero TC only at a negative output; with T8 in strong inversion the relative TC is a weighted mean of alpha_n/VTN (4600 ppm/C) and alpha_p/VTP (2250 ppm/C), and T5's saturation (V3 >= 0.52 V) rules out the weak-inversion PTAT of T7/T8. Section 7 (docs/reports/sg13g2_vref_feasibility.md): on the model's front over the corners TC falls from 3418 to 2562 to 1494 ppm/C as line regulation is let go from 25 to 30 to 36 %/V; at the line limit in force (30 %/V) 2562 ppm/C, and the milestone design simulates at 1757-2966 ppm/C (40 % above its model figure at ff): 3000 ppm/C. On SG13G2 the block is a threshold monitor, not a reference."}
   - id: line_reg
     name: Line regulation, nominal supply +-10 %
     unit: "%/V"
     kind: max
     brief: 2
     kits:
-      sky130: {limit: 3, revised: milestone 1,
-               reason: "Section 6: supply independence holds exactly only in the square law (r m = 1 at one VDD with the sqrt body effect); over +-10 % the curvature of V3 and the channel-length modulation of T3, T5/T6 and T8 remain. The model's best over the five corners is 3.6 %/V (line alone optimised, no CLM), the best simulated design of section 7 2.9 %/V at its worst corner; no design held 2 %/V at every corner. 3 %/V is the simulated best."}
+      sky130: {limit: 3.5, revised: milestone 1,
+               reason: "Section 6: supply independence holds exactly only in the square law (r m = 1 at one VDD with the sqrt body effect); over +-10 % the curvature of V3 and the channel-length modulation of T3, T5/T6 and T8 remain. The model's best over the five corners is 3.6 %/V (line alone optimised, no CLM); the best simulated design of section 7 spans 1.59-3.28 %/V over the corners. No design held 2 %/V at every corner; 3.5 %/V is the simulated worst corner rounded up."}
       sg13g2: {limit: 30, revised: milestone 1,
-               reason: "Section 6: at 1.2 V the NMOS overdrives are 0.3-0.6 V (VDD is 6 VTN), far from the square law that makes r m = 1 supply-independent, and T5's saturation needs V3 >= (VDD - VTP)/2. The model (the kit's own device curves) finds no design under 24 %/V at every corner, and 25 / 30 / 36 %/V trade against 3417 / 2565 / 1454 ppm/C of TC (section 7): 30 %/V is the point chosen with the TC row."}
+               reason: "Section 6: at 1.2 V the NMOS overdrives are 0.3-0.6 V (VDD is 6 VTN), far from the square law that makes r m = 1 supply-independent, and T5's saturation needs V3 >= (VDD - VTP)/2. The model (the kit's own device curves) finds no design under 24 %/V at every corner, and 25 / 30 / 36 %/V trade against 3418 / 2562 / 1494 ppm/C of TC (section 7): 30 %/V is the point chosen with the TC row."}
   - id: psrr_dc
     name: DC PSRR, nominal supply, 27 C
     unit: dB
     kind: min
     brief: 40
     kits:
-      sky130: {limit: 30, revised: milestone 1,
-               reason: "Follows from the line-regulation revision: PSRR = -20 log10(line/100 x VREF); 3 %/V at VREF = 0.93 V is 0.028 V/V, 31 dB. 30 dB."}
-      sg13g2: {limit: 18, revised: milestone 1,
-               reason: "Follows from the line-regulation revision: 30 %/V at VREF = 0.42-0.46 V is 0.13 V/V, 18 dB."}
+      sky130: {limit: 28, revised: milestone 1,
+               reason: "Follows from the line-regulation revision: PSRR = -20 log10(slope), and 3.5 %/V at VREF = 0.82 V is 0.029 V/V (31 dB) on average over the range; the local slope at nominal supply is steeper where V3 curves: the best simulated design of section 7 has 29.1-39.6 dB over the corners. 28 dB."}
+      sg13g2: {limit: 15, revised: milestone 1,
+               reason: "Follows from the line-regulation revision: 30 %/V at VREF = 0.39-0.51 V is 0.12-0.15 V/V (16.5-18.4 dB) on average; the milestone design's local slope gives 15.1-21.4 dB over the corners. 15 dB."}
   - id: iq
     name: Quiescent current, worst corner, supply and temperature
     unit: uA
@@ -77,10 +77,10 @@ rows:
     unit: V
     kind: range
     brief: null
-    note: "the milestone-1 design's value +-5 %: wider than the hand-vs-simulation spread (section 6), narrower than the planted fault's shift (T1 twice as wide: +12 % on SKY130, +19 % on SG13G2, section 9)"
+    note: "a design target +-5 % (SKY130 0.85 V, between the milestone design's 0.93 V and the best design of section 7 at 0.82 V; SG13G2 0.46 V, the milestone design): wider than the hand-vs-simulation spread (section 6), narrower than the planted fault's shift (T1 twice as wide: +12 % on SKY130, +19 % on SG13G2, section 9)"
     kits:
-      sky130: {limit: [0.88, 0.98]}
-      sg13g2: {limit: [0.435, 0.482]}
+      sky130: {limit: [0.8075, 0.8925]}
+      sg13g2: {limit: [0.437, 0.483]}
   - id: vref_trimmed
     name: VREF error after trim at 27 C, nominal supply, all corners and Monte Carlo samples
     unit: "%"
@@ -95,9 +95,9 @@ rows:
     unit: "%"
     kind: min
     brief: null
-    note: "covers the process-corner spread of the milestone design (SKY130 -8.5/+8.6 %, SG13G2 -14/+11 %) and 3 sigma of mismatch (section 8)"
+    note: "covers the process-corner spread (SKY130 -9.8/+9.8 % for the best design of section 7, SG13G2 -14/+11 % for the milestone design) and 3 sigma of mismatch (section 8)"
     kits:
-      sky130: {limit: 20}
+      sky130: {limit: 22}
       sg13g2: {limit: 28}
   - id: trim_step_max
     name: Largest step between adjacent trim codes
@@ -106,7 +106,7 @@ rows:
     brief: null
     note: "1.5 times the mean step of the range over 15 steps"
     kits:
-      sky130: {limit: 2.0}
+      sky130: {limit: 2.2}
       sg13g2: {limit: 2.8}
   - id: trim_nonmonotonic
     name: Trim steps against the direction of the code (count)
@@ -139,7 +139,7 @@ rows:
     unit: "%"
     kind: max
     brief: null
-    note: "what trimming leaves is the quantisation of the step: sigma = step / sqrt(12); mean steps of 20 %/15 = 1.33 % (SKY130) and 28 %/15 = 1.87 % (SG13G2) give 3 sigma of 1.15 % and 1.6 %"
+    note: "what trimming leaves is the quantisation of the step: sigma = step / sqrt(12); mean steps of 22 %/15 = 1.47 % (SKY130) and 28 %/15 = 1.87 % (SG13G2) give 3 sigma of 1.27 % and 1.6 %"
     kits:
       sky130: {limit: 1.5}
       sg13g2: {limit: 2.0}

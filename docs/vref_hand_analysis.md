@@ -212,3 +212,134 @@ at the brief's supply range. How close can the chain get?
   saturation, about −2.4 mV/K) can only be fought by a PTAT n·Ut·ln K term from weak inversion in
   T7/T8, which needs V3 < VTP − 2nUt ≈ 0.24 V — but T5's saturation needs V3 ≥ 0.52 V. The two
   demands exclude each other; the chain's TC is that of a threshold monitor, −αn/VTN-like.
+
+## 6. Expected figures of the milestone-1 design
+
+`make size KIT=<kit>` starts from the closed forms of §3 (`sizing.hand_start`: on SKY130 κ = 1.97
+between the bounds 1.82 and 2.41 of conditions 1–2, ρ from the zero-TC condition, a1 and r from
+r·m = 1; on SG13G2 the window is empty and the start is κ = VTP/VTN, ρ = 1), then moves the three
+ratios a1, r, ρ (s = 1) on the numeric model over the five corners (`sizing.refine`), scales each
+branch to 0.35 µA and builds every device of unit transistors. The result is committed as
+`designs/vref/<kit>/vref.spice`. At tt, 27 °C, nominal supply *(model vs sim, `make confirm`,
+reports `docs/reports/<kit>_vref_hand_vs_sim.md`)*:
+
+| | SKY130 hand | SKY130 sim | SG13G2 hand | SG13G2 sim |
+|---|---|---|---|---|
+| V2 | 0.912 V | 0.899 V | 0.356 V | 0.362 V |
+| V3 | 0.633 V | 0.650 V | 0.618 V | 0.606 V |
+| V4 | 1.167 V | 1.150 V | 0.582 V | 0.594 V |
+| VREF | 0.915 V | 0.929 V | 0.469 V | 0.462 V |
+| I(VDD) | 1.28 µA | 1.15 µA | 1.67 µA | 1.75 µA |
+| T1 | triode (Vds 0.90 < Vov 1.26 V) | triode | triode (0.36 < 1.00 V) | triode |
+| T2…T8 | saturated | saturated, margins ≥ 0.29 V | saturated | saturated, margins ≥ 0.24 V |
+
+The agreement limits, stated in `spec/vref.yaml` (`conditions.hand_vs_sim`) and held by
+`make test`: 50 mV on each node voltage (the model ignores channel-length modulation and treats a
+series stack of units as one long device), 35 % on the supply current (T1's triode table is
+interpolated between gate voltages 5 % of VDD apart).
+
+What the model then predicts over the corners, and what ngspice measures
+(`docs/reports/<kit>_vref_feasibility.md`, `make feasibility`):
+
+| figure | SKY130 model | SKY130 sim | SG13G2 model | SG13G2 sim |
+|---|---|---|---|---|
+| TC, worst corner | 306 ppm/°C | 193–527 ppm/°C | 2134 ppm/°C | 1757–2966 ppm/°C |
+| line regulation, worst corner | 3.7 %/V | 5.8–7.9 %/V | 35.5 %/V | 21.7–34.7 %/V |
+| DC PSRR (local slope) | — | 23.1–26.4 dB | — | 15.1–21.4 dB |
+| peak current (1.1·VDD, 80 °C) | — | 2.8–3.7 µA | — | 1.9–4.6 µA |
+
+Where do line regulation and PSRR come from, since the square law promises zero? (i) The sqrt
+body effect makes nb at V2 and at V3 differ and change with VDD, so r·m = 1 holds at one supply
+only: V3 curves. (ii) T1 sits at VGS = VDD where mobility degradation bends its triode curve.
+(iii) Channel-length modulation of T3 (VDS = V3), of T5 against T6 (VDS = V3 against VDD − V3) and
+of T8 (VDS = VDD − VREF). The model holds (i) and (ii) but not (iii); on SKY130 the simulation is
+worse than the model by about 2× (CLM, short 2 µm PMOS units), on SG13G2 the model's
+(i)–(ii) dominate. At 1.2 V the SG13G2 NMOS work at 0.3–0.6 V of overdrive (VDD ≈ 6·VTN), far
+from the square law the cancellation is built on.
+
+## 7. Feasibility: how close each kit gets
+
+`make feasibility KIT=<kit>` writes the evidence behind the revisions:
+
+* **SKY130.** A design found by an ngspice-in-the-loop search of the ratio space before the
+  unit-built sizing (ratios a1 = 67.4, r = 1.314, ρ = 27.2; long devices 1 µm wide, stacked at
+  the kit's 20 µm length limit; wide devices 2 µm long — `designs/vref/exploration.yaml`,
+  rebuilt by the command) holds, over the five corners: TC 128–171 ppm/°C, line 1.59–3.28 %/V,
+  DC PSRR 29.1–39.6 dB, VREF 0.739–0.900 V (0.819 V at tt), peak current 4.6 µA. No design of the
+  search held 2 %/V at all five corners; the model's best for line alone is 3.6 %/V and its
+  best TC under line caps of 3.6, 4 and 5 %/V is 302, 293 and 268 ppm/°C.
+* **SG13G2.** The model's front over the five corners: line under 25, 30, 36 %/V buys at best
+  3418, 2562, 1494 ppm/°C; no design under 24 %/V exists on the model. The milestone design
+  simulates at 1757–2966 ppm/°C and 21.7–34.7 %/V.
+
+That the one-width SKY130 design beats the unit-built one with the same ratios is geometry: at a
+current density of nanoamperes per square the kit's PMOS (and the narrow-width VT shift of its
+1 µm devices) shift the weak-inversion terms by tens of millivolts. The unit-built sizing is
+kept for milestone 1 because ratios of identical units are what matching, layout and LVS want; the
+schematic sign-off (issue 3) chooses units and counts with ngspice in the loop.
+
+## 8. Process spread, mismatch, trim
+
+**Corners before simulation.** With VREF ≈ κ·VTN + (T7/T8 term): SKY130 VTN ±33 mV and κ ≈ 1.2 give
+±40 mV; the T7/T8 term moves with VTP where T7 leaves weak inversion, up to half of ±42 mV: about
+±60 mV (±7 %). SG13G2 with T7/T8 in strong inversion: VREF = ρ·V3 + (1 − ρ)·VTP, ρ ≈ 0.5,
+κ ≈ 3.2: ±(0.5·3.2·36 + 0.5·49) ≈ ±80 mV (±17 %). Simulated (§7): SKY130 −9.8/+9.8 %,
+SG13G2 −14/+11 %.
+
+**Mismatch.** Pelgrom, σ(ΔVT) = A_VT/√(W·L) per unit with A_VT ≈ 5 mV·µm: 1.8 mV for the NMOS
+unit (8 µm²), 2.5 mV for the PMOS unit (4 µm²), divided by √(units) for each device. The devices
+have 3 to 400 units; VREF collects T3/T4's offset through V3 (gain κ/ … ≈ 1–2), T5/T6's, and
+T7/T8's: σ(VREF) ≈ 2–4 mV, 3σ ≈ 1 % of VREF. The spec row allows 3 % for the kits' mismatch
+models; the fixed-seed Monte Carlo of issue 3 measures it.
+
+**What the 4-bit trim in T7/T8 can do.** Switched segments change the T8/T7 ratio K (or ρ).
+VREF moves: in weak inversion by n·Ut·Δln K, in strong inversion by Δρ·(V3 − VTP). The trim
+corrects VREF at the trim temperature. It cannot correct TC, and it moves it: in weak
+inversion a step of ΔVREF adds ΔVREF/T of PTAT slope (a 80 mV trim at 300 K adds
+0.27 mV/K, 330 ppm/°C at 0.82 V); in strong inversion each unit of ρ moves TC by αp − κ·αn. The
+corner errors are mostly VT offsets with unchanged slopes (αn, αp vary under 1 % over corners),
+so a trimmed corner trades its VREF error for a TC error. The TC row is therefore held at the
+default code; the measurement plan records TC at every code.
+
+Range needed: the corner spread plus 3σ of mismatch, both ways: SKY130 ≈ 22 %, SG13G2 ≈ 28 %.
+With 16 codes the mean step is 1.5 % and 1.9 %; the trimmed error is half a step.
+
+## 9. Start-up and the planted fault
+
+**Start-up.** The chain is feed-forward: each branch's node depends only on the nodes before it
+(gates), and T1 and T2 conduct as soon as VDD exceeds VTN + VT(V2). No state exists with zero
+current once VDD is up, so no start-up circuit is needed (the paper says the same). The settling
+time is that of the slowest node: V4 carries T8's gate (103 PMOS units, 412 µm², about 3.5 pF
+at 8.4 fF/µm² on SKY130) charged by the T5/T6 branch (0.3 µA): τ ≈ C·ΔV/I ≈ 3.5 pF·1.1 V/0.3 µA
+≈ 13 µs; VREF's node (T7, T8 drain) is charged by T8's 15 nA through its own diode T7
+(~0.1 pF): ≈ 6 µs. The spec allows 100 µs: weak-inversion branches slow down when cold.
+
+**Planted fault.** T1 twice as wide (a1 halved) lowers m, raises V3 (κ = 1/(nb·m)) and with it
+VREF: the milestone designs move by +12.2 % (SKY130) and +18.6 % (SG13G2) at tt, 27 °C —
+outside the ±5 % VREF window of the spec and beyond the trim range's half on SKY130.
+
+## 10. The specification after milestone 1
+
+`spec/vref.yaml` is the machine-readable table; its rows, with the brief's figure beside the
+limit now in force (revised rows carry their reason there, in full):
+
+| row | brief | SKY130 in force | SG13G2 in force | why revised |
+|---|---|---|---|---|
+| TC −20…80 °C, default code | ≤ 150 ppm/°C | **≤ 200** | **≤ 3000** | §5.2: zero-TC window empty on both kits; §7 evidence |
+| line regulation, VDD ±10 % | ≤ 2 %/V | **≤ 3.5** | **≤ 30** | §6–7: supply independence only first-order; SG13G2 model floor 24 %/V |
+| DC PSRR | ≥ 40 dB | **≥ 28** | **≥ 15** | follows from line regulation and VREF |
+| quiescent current | ≤ 5 µA | ≤ 5 | ≤ 5 | — |
+| trim | 4 bits in T7/T8 | 4 | 4 | — |
+| core area | ≤ 0.01 mm² | ≤ 0.01 | ≤ 0.01 | — |
+| VREF at tt, 27 °C, default code | — | 0.8075–0.8925 V | 0.437–0.483 V | added: target ±5 % (§6, §9) |
+| VREF error after trim | — | ≤ 1.5 % | ≤ 1.5 % | added (§8) |
+| trim range | — | ≥ 22 % | ≥ 28 % | added (§8) |
+| largest trim step | — | ≤ 2.2 % | ≤ 2.8 % | added (§8) |
+| non-monotonic trim steps | — | 0 | 0 | added |
+| start-up, 1 µs and 1 ms ramps | — | ≤ 100 µs | ≤ 100 µs | added (§9) |
+| Monte Carlo 3σ, default code | — | ≤ 3 % | ≤ 3 % | added (§8) |
+| Monte Carlo 3σ after trim | — | ≤ 1.5 % | ≤ 2.0 % | added (§8) |
+
+On SG13G2 the revised rows describe what the chain is on that process: a threshold monitor
+with a strong negative TC, not a reference. The brief's figures stay printed beside every row in
+every report.
