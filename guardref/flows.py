@@ -148,8 +148,23 @@ def confirm_flow(kit_name: str, netlist: str | None = None) -> bool:
     vdd, temp = kit.vdd_nominal, 27.0
     say(f"[{kit.name}] operating point at {kit.typical}, {temp:g} C, VDD = {vdd} V")
     from .ngspice import run_many
-    res = run_many(kit, [benches.op_deck(kit, dut, sizes, kit.typical, temp, vdd)])[0]
-    op = benches.read_op(res)
+    # the pass/fail point (tt, 27 C, nominal) and, for the report, every corner at the two
+    # extremes of headroom: cold at the lowest supply, hot at the highest
+    lo, hi = spec.conditions["supply_rel"]
+    extremes = [(c, spec.conditions["temp_min"], vdd * lo) for c in kit.process_corners] + \
+               [(c, spec.conditions["temp_max"], vdd * hi) for c in kit.process_corners]
+    results = run_many(kit, [benches.op_deck(kit, dut, sizes, kit.typical, temp, vdd)] +
+                       [benches.op_deck(kit, dut, sizes, c, t, v) for c, t, v in extremes])
+    op = benches.read_op(results[0])
+    extreme_rows = []
+    for (c, t, v), res_x in zip(extremes, results[1:]):
+        opx = benches.read_op(res_x)
+        reg = region_check(kit, sizes, opx, v, t)
+        bad = [n for n, r in reg.items() if r["region"] != ("triode" if n == "T1" else "saturation")]
+        extreme_rows.append((c, f"{t:g}", f"{v:.3g}", f"{opx['vref']:.4f}",
+                             " ".join(f"{n}:{r['inversion'][0]}{'' if n not in bad else '!'}" for n, r in reg.items()),
+                             f"{min(r['margin'] for r in reg.values()) * 1e3:+.0f}",
+                             ", ".join(f"{n} in {reg[n]['region']}" for n in bad) or "none"))
     regions = region_check(kit, sizes, op, vdd, temp)
     p = sizing.params_at(params[kit.typical], temp)
     wl = {k: s.wl for k, s in sizes.items()}
@@ -182,7 +197,7 @@ def confirm_flow(kit_name: str, netlist: str | None = None) -> bool:
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "confirm_tt.json").write_text(json.dumps(dict(sim=op, hand=hand, regions=regions, ok=ok),
                                                        indent=1, default=float))
-    write_confirm_report(kit, dut, sizes, rows, dev_rows, ok, tol)
+    write_confirm_report(kit, dut, sizes, rows, dev_rows, ok, tol, extreme_rows)
     for r in rows:
         say("  " + "  ".join(f"{x:>12}" for x in r))
     for r in dev_rows:
@@ -197,7 +212,7 @@ def _md_table(head, rows) -> str:
     return "\n".join(out)
 
 
-def write_confirm_report(kit, dut, sizes, rows, dev_rows, ok, tol):
+def write_confirm_report(kit, dut, sizes, rows, dev_rows, ok, tol, extreme_rows=()):
     REPORTS.mkdir(parents=True, exist_ok=True)
     text = [f"# VREF hand analysis against simulation: {kit.name}",
             "",
@@ -218,6 +233,15 @@ def write_confirm_report(kit, dut, sizes, rows, dev_rows, ok, tol):
             "",
             _md_table(("device", "wanted", "hand", "sim", "Vgs (V)", "Vds (V)", "Vov (mV)", "Vdsat (V)",
                        "margin (mV)", "Id (nA)", "result"), dev_rows),
+            "",
+            "## Regions at the extremes of headroom (for the record; the sign-off holds them)",
+            "",
+            "Every process corner, cold at the lowest supply and hot at the highest. Inversion level per "
+            "device (w weak, m moderate, s strong; ! marks a device out of its region), the smallest margin, "
+            "and which device left its region.",
+            "",
+            _md_table(("corner", "T (°C)", "VDD (V)", "VREF (V)", "inversion", "min margin (mV)", "out of region"),
+                      extreme_rows),
             "",
             "## Sizes",
             "",

@@ -173,12 +173,19 @@ Both in strong inversion needs VDD > 2·VTP:
 
 | kit | VDD min | VTP at −20 °C | 2·VTP | both T5 and T8 strong? | what the chain does instead |
 |---|---|---|---|---|---|
-| SKY130 | 1.62 V | 1.049 V | 2.10 V | **no** (misses by 0.48 V) | T5/T6 strong (VSG5 = VDD − V3 ≈ 0.9–1.4 V), **T8 in weak inversion** (VSG8 = V3 ≈ 0.6–0.7 V, 0.35–0.45 V below VTP); T7, carrying T8's current at a density K times higher, in weak to moderate inversion |
+| SKY130 | 1.62 V | 1.049 V | 2.10 V | **no** (misses by 0.48 V) | with V3 ≈ 0.6–0.7 V: VSG8 = V3 puts **T8 in weak inversion**, and when cold at 1.62 V VSG5 = VDD − V3 ≈ 0.95 V is below VTP too: **T5/T6 in weak inversion** as well (the copy VDD − V4 = V3 holds at any inversion level as long as T5 ≡ T6 and both are saturated); T7 carries T8's current at a density K times higher: weak to moderate |
 | SG13G2 | 1.08 V | 0.351 V | 0.70 V | yes, 0.38 V of overdrive to share | every device can be in strong inversion; T5 then needs V3 ≥ (VDD − VTP)/2, which at 1.32 V and 80 °C is 0.52 V |
 
-Regions at the corner of least headroom (1.62 V / 1.08 V, −20 °C), as the sized designs of §7 show
-them *(sim, `make confirm`)*: T1 triode; T2, T3, T4 saturated in strong inversion; T5, T6 saturated
-(strong on SG13G2, moderate–strong on SKY130); T7, T8 saturated, weak inversion on SKY130.
+Regions of the milestone designs *(sim, `make confirm`, table "Regions at the extremes of headroom"
+in `docs/reports/<kit>_vref_hand_vs_sim.md`)*, every process corner:
+
+* cold at the lowest supply (1.62 V / 1.08 V, −20 °C): every device in its region on both kits
+  (T1 triode, the rest saturated, margins ≥ 230 mV). SKY130: T2–T4 strong, T5–T8 weak; SG13G2:
+  T3, T5, T6 moderate, the rest strong.
+* hot at the highest supply (1.98 V / 1.32 V, 80 °C): SKY130's T3 reaches the edge of
+  saturation at ff and sf (V3 ≈ V2 − VTN; judged conservatively for a stack, Vdsat = Vov);
+  SG13G2's T5 goes into triode at ff (−147 mV), the constraint V3 ≥ (VDD − VTP)/2 of §3. The
+  sign-off (issue 3) must hold these.
 
 ### 5.2 Can the zero-TC ratio be met?
 
@@ -288,7 +295,7 @@ SG13G2 −14/+11 %.
 
 **Mismatch.** Pelgrom, σ(ΔVT) = A_VT/√(W·L) per unit with A_VT ≈ 5 mV·µm: 1.8 mV for the NMOS
 unit (8 µm²), 2.5 mV for the PMOS unit (4 µm²), divided by √(units) for each device. The devices
-have 3 to 400 units; VREF collects T3/T4's offset through V3 (gain κ/ … ≈ 1–2), T5/T6's, and
+have 3 to 400 units; VREF collects T3/T4's offset through V3 (gain 1–2), T5/T6's, and
 T7/T8's: σ(VREF) ≈ 2–4 mV, 3σ ≈ 1 % of VREF. The spec row allows 3 % for the kits' mismatch
 models; the fixed-seed Monte Carlo of issue 3 measures it.
 

@@ -27,6 +27,23 @@ Region in simulation from the terminal voltages and the kit model's vth (and vds
 | T7 | saturation | saturation (strong) | saturation (strong) | 0.462 | 0.462 | +116 | 0.116 | +346 | 379.2 | pass |
 | T8 | saturation | saturation (strong) | saturation (strong) | 0.606 | 0.738 | +260 | 0.260 | +478 | 379.3 | pass |
 
+## Regions at the extremes of headroom (for the record; the sign-off holds them)
+
+Every process corner, cold at the lowest supply and hot at the highest. Inversion level per device (w weak, m moderate, s strong; ! marks a device out of its region), the smallest margin, and which device left its region.
+
+| corner | T (°C) | VDD (V) | VREF (V) | inversion | min margin (mV) | out of region |
+|---|---|---|---|---|---|---|
+| mos_tt | -20 | 1.08 | 0.4847 | T1:s T2:s T3:m T4:s T5:m T6:m T7:s T8:s | +266 | none |
+| mos_ss | -20 | 1.08 | 0.5284 | T1:s T2:s T3:m T4:m T5:m T6:m T7:s T8:s | +302 | none |
+| mos_ff | -20 | 1.08 | 0.4328 | T1:s T2:s T3:s T4:s T5:s T6:s T7:s T8:s | +231 | none |
+| mos_sf | -20 | 1.08 | 0.4851 | T1:s T2:s T3:m T4:s T5:m T6:m T7:s T8:s | +284 | none |
+| mos_fs | -20 | 1.08 | 0.4813 | T1:s T2:s T3:m T4:s T5:m T6:m T7:m T8:s | +249 | none |
+| mos_tt | 80 | 1.32 | 0.4190 | T1:s T2:s T3:s T4:s T5:s T6:s T7:s T8:s | +124 | none |
+| mos_ss | 80 | 1.32 | 0.4812 | T1:s T2:s T3:s T4:s T5:s T6:s T7:s T8:s | +247 | none |
+| mos_ff | 80 | 1.32 | 0.3363 | T1:s T2:s T3:s T4:s T5:s! T6:s T7:m T8:s | -147 | T5 in triode |
+| mos_sf | 80 | 1.32 | 0.4309 | T1:s T2:s T3:s T4:s T5:s T6:s T7:s T8:s | +180 | none |
+| mos_fs | 80 | 1.32 | 0.3989 | T1:s T2:s T3:s T4:s T5:s T6:s T7:m T8:s | +47 | none |
+
 ## Sizes
 
 | device | unit W (µm) | unit L (µm) | in series | in parallel | W/L | gate area (µm²) |

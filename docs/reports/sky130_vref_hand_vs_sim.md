@@ -27,6 +27,23 @@ Region in simulation from the terminal voltages and the kit model's vth (and vds
 | T7 | saturation | saturation (moderate) | saturation (weak) | 0.929 | 0.929 | -80 | 0.103 | +825 | 14.9 | pass |
 | T8 | saturation | saturation (weak) | saturation (weak) | 0.650 | 0.871 | -359 | 0.103 | +768 | 14.8 | pass |
 
+## Regions at the extremes of headroom (for the record; the sign-off holds them)
+
+Every process corner, cold at the lowest supply and hot at the highest. Inversion level per device (w weak, m moderate, s strong; ! marks a device out of its region), the smallest margin, and which device left its region.
+
+| corner | T (°C) | VDD (V) | VREF (V) | inversion | min margin (mV) | out of region |
+|---|---|---|---|---|---|---|
+| tt | -20 | 1.62 | 0.9114 | T1:s T2:s T3:s T4:s T5:w T6:w T7:w T8:w | +295 | none |
+| ss | -20 | 1.62 | 0.9331 | T1:s T2:s T3:s T4:s T5:w T6:w T7:w T8:w | +290 | none |
+| ff | -20 | 1.62 | 0.8889 | T1:s T2:s T3:s T4:s T5:w T6:w T7:w T8:w | +301 | none |
+| sf | -20 | 1.62 | 0.8545 | T1:s T2:s T3:s T4:s T5:w T6:w T7:w T8:w | +305 | none |
+| fs | -20 | 1.62 | 0.9792 | T1:s T2:s T3:m T4:s T5:w T6:w T7:w T8:w | +285 | none |
+| tt | 80 | 1.98 | 0.9406 | T1:s T2:s T3:s T4:s T5:s T6:s T7:m T8:w | +30 | none |
+| ss | 80 | 1.98 | 0.9681 | T1:s T2:s T3:s T4:s T5:s T6:s T7:m T8:w | +84 | none |
+| ff | 80 | 1.98 | 0.9142 | T1:s T2:s T3:s! T4:s T5:s T6:s T7:m T8:w | -23 | T3 in triode |
+| sf | 80 | 1.98 | 0.8565 | T1:s T2:s T3:s! T4:s T5:s T6:s T7:w T8:w | -62 | T3 in triode |
+| fs | 80 | 1.98 | 1.0457 | T1:s T2:s T3:s T4:s T5:s T6:s T7:s T8:w | +123 | none |
+
 ## Sizes
 
 | device | unit W (µm) | unit L (µm) | in series | in parallel | W/L | gate area (µm²) |
