@@ -28,7 +28,7 @@ from .ngspice import Deck, run_many
 
 K_OVER_Q = 8.617333e-5  # V/K
 VSB_POINTS = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4)
-TEMPS = (-20.0, 5.0, 27.0, 30.0, 55.0, 80.0)
+CONFIRM_TEMP = 27.0     # the temperature of the hand-vs-simulation check (and of the body-effect fit)
 TRIODE_GATE_REL = (0.85, 0.9, 0.95, 1.0, 1.05, 1.1, 1.15)   # T1's gate (= VDD) relative to nominal
 VSTEP = 0.005
 
@@ -74,7 +74,12 @@ def _fit_body(vsb, vt):
     return float(r.x[0]), float(r.x[1])
 
 
-def _deck(kit: Kit, corner: str) -> Deck:
+def temps_for(spec_temps) -> tuple[float, ...]:
+    """Extraction temperatures: the spec's temperature points and the confirmation temperature."""
+    return tuple(sorted({float(t) for t in spec_temps} | {CONFIRM_TEMP}))
+
+
+def _deck(kit: Kit, corner: str, temps) -> Deck:
     vnom = kit.vdd_nominal
     (wn, ln), (wp, lp) = kit.unit("nmos"), kit.unit("pmos")
     lines = [f"* device extraction, {kit.name} {corner}", kit.lib_line(corner),
@@ -86,7 +91,7 @@ def _deck(kit: Kit, corner: str) -> Deck:
              kit.instance("N2", "nmos", "dt", "gt", "0", "0", wn, ln),
              ".control", "set wr_singlescale", "set wr_vecnames", "set noaskquit"]
     outputs = []
-    for i, t in enumerate(TEMPS):
+    for i, t in enumerate(temps):
         lines.append(f"option temp={t}")
         for k, vsb in enumerate(VSB_POINTS):
             name = f"n_t{i}_b{k}.txt"
@@ -139,9 +144,10 @@ class DeviceParams:
         return float(np.polyfit(self.temps, getattr(self, key), 1)[0])
 
 
-def extract(kit: Kit, corners: list[str] | None = None) -> dict[str, DeviceParams]:
+def extract(kit: Kit, spec_temps, corners: list[str] | None = None) -> dict[str, DeviceParams]:
     corners = corners or kit.process_corners
-    results = run_many(kit, [_deck(kit, c) for c in corners])
+    temps = temps_for(spec_temps)
+    results = run_many(kit, [_deck(kit, c, temps) for c in corners])
     wln = kit.unit("nmos")[0] / kit.unit("nmos")[1]
     wlp = kit.unit("pmos")[0] / kit.unit("pmos")[1]
     out = {}
@@ -150,7 +156,7 @@ def extract(kit: Kit, corners: list[str] | None = None) -> dict[str, DeviceParam
         jn, jp, tri = [], [], []
         vt_body = []
         vgs = None
-        for i, t in enumerate(TEMPS):
+        for i, t in enumerate(temps):
             jn_t = []
             for k, vsb in enumerate(VSB_POINTS):
                 tab = res.table(f"n_t{i}_b{k}.txt")
@@ -159,7 +165,7 @@ def extract(kit: Kit, corners: list[str] | None = None) -> dict[str, DeviceParam
                 if k == 0:
                     vt, n, kp, e = fit_square_law(vgs, tab["idn"], t, wln)
                     vtn.append(vt); nn.append(n); kpn.append(kp); rms.append(e)
-                if t == 27.0:
+                if t == CONFIRM_TEMP:
                     vt_body.append(fit_square_law(vgs, tab["idn"], t, wln)[0])
             jn.append(jn_t)
             tab = res.table(f"p_t{i}.txt")
@@ -174,7 +180,7 @@ def extract(kit: Kit, corners: list[str] | None = None) -> dict[str, DeviceParam
             tri.append(tri_t)
         gamma, phi = _fit_body(VSB_POINTS, vt_body)
         out[corner] = DeviceParams(
-            corner, list(TEMPS), vtn, vtp, kpn, kpp, nn, np_, gamma, phi, vt_body, float(max(rms)),
+            corner, list(temps), vtn, vtp, kpn, kpp, nn, np_, gamma, phi, vt_body, float(max(rms)),
             [float(v) for v in vgs], np.array(jn).tolist(), np.array(jp).tolist(), kit.vdd_nominal,
             {k: list(kit.unit(k)) for k in ("nmos", "pmos")},
             [kit.vdd_nominal * r for r in TRIODE_GATE_REL], np.array(tri).tolist())

@@ -20,18 +20,17 @@ from ..ngspice import run_many
 from . import benches, model, sizing
 from .topology import Size
 
-TEMPS = (-20.0, 30.0, 80.0)
-
-
-def corner_figures(kit: Kit, netlist: Path, temps=TEMPS) -> dict[str, dict]:
+def corner_figures(kit: Kit, netlist: Path, temps, supply_rel) -> dict[str, dict]:
+    """temps: (coldest, reference, hottest); supply_rel: (low, high) relative to nominal."""
     v = kit.vdd_nominal
-    decks = [benches.dc_deck(kit, netlist, c, temps, v, 0.9 * v, 1.1 * v, 0.05 * v) for c in kit.process_corners]
+    lo, hi = supply_rel
+    decks = [benches.dc_deck(kit, netlist, c, temps, v, lo * v, hi * v, (hi - lo) * v / 4)
+             for c in kit.process_corners]
     out = {}
     for c, res in zip(kit.process_corners, run_many(kit, decks)):
         d = benches.read_dc(res, temps)
         vr, j = d["vref"], len(d["vdd"]) // 2
-        k30 = list(temps).index(30.0)
-        mid = vr[k30, j]
+        mid = vr[len(temps) // 2, j]
         span = max(temps) - min(temps)
         tc = max((vr[:, i].max() - vr[:, i].min()) / mid / span * 1e6 for i in range(vr.shape[1]))
         line = max(abs(row[-1] - row[0]) / (d["vdd"][-1] - d["vdd"][0]) / mid * 100 for row in vr)

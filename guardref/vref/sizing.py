@@ -28,7 +28,7 @@ BRANCHES = (("T1", "T2"), ("T3", "T4"), ("T5", "T6"), ("T7", "T8"))
 class Target:
     vdd: float                           # nominal supply, V
     supply_rel: tuple = (0.9, 1.1)       # supply range relative to nominal
-    temps: tuple = (-20.0, 30.0, 80.0)   # temperatures the model is held at, C
+    temps: tuple = (-20.0, 30.0, 80.0)   # C: coldest, reference (TC normalisation), hottest
     i_branch: float = 0.5e-6             # branch current at tt, 27 C, nominal supply, A
     line_max: float = 1.0                # %/V the model must meet (margin below the spec)
     units: dict | None = None            # kind -> (W, L) of the unit transistor, um
@@ -122,7 +122,7 @@ def evaluate(ratios: Ratios, corners: dict, target: Target) -> dict:
                         worst["triode_margin"] = min(worst["triode_margin"], reg["vdsat"] - reg["vds"])
                     else:
                         worst["sat_margin"] = min(worst["sat_margin"], reg["vds"] - reg["vdsat"])
-        mid = vr[1, list(target.temps).index(30.0)] if 30.0 in target.temps else vr[1].mean()
+        mid = vr[1, len(target.temps) // 2]        # nominal supply, reference temperature
         tc = max((row.max() - row.min()) / mid / (max(target.temps) - min(target.temps)) * 1e6 for row in vr)
         line = max(abs(vr[-1, j] - vr[0, j]) / (vdds[-1] - vdds[0]) / mid * 100 for j in range(len(target.temps)))
         per_corner[name] = dict(tc_ppm=tc, line_pct=line, vref=mid)
