@@ -33,7 +33,9 @@ reference (T1..T8, T1 in triode, T7/T8 giving VREF = k1·VTHN − k2·VTHP) of
 ## Status
 
 Milestone 1 (issue 2): hand analysis, specification, sizing equations and the confirmation
-benches at tt/27 °C on both kits. The schematic sign-off over corners and Monte Carlo, the trim,
+benches at tt/27 °C on both kits (`make confirm`, `make feasibility`). The milestone-1 designs are
+starting points: they do not yet meet every row of `spec/vref.yaml` over the corners
+(`docs/reports/<kit>_vref_feasibility.md` says where they stand). The schematic sign-off over corners and Monte Carlo, the trim,
 the optimiser and the datasheets are the next issue; layout, the pump and the tile follow.
 
 ## Dependencies
