@@ -24,7 +24,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq
 
-K_OVER_Q = 8.617333e-5
+from ..extract import K_OVER_Q  # one Boltzmann constant for the project
 
 
 # ----------------------------------------------------------------- square-law closed forms

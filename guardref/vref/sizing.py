@@ -13,7 +13,7 @@
 from __future__ import annotations
 
 import math
-from dataclasses import asdict, dataclass, field
+from dataclasses import dataclass, field
 
 import numpy as np
 from scipy.optimize import differential_evolution
@@ -211,8 +211,6 @@ def absolute_sizes(ratios: Ratios, dev_tt, target: Target) -> dict[str, Size]:
     for a, c in BRANCHES:
         # the branch's current level may land anywhere near the target (loose), but the ratio
         # between its two devices sets the voltages: that one is matched to 3 %
-        wa, la = target.units[BY_NAME[a].kind]
-        wc, lc = target.units[BY_NAME[c].kind]
         small, big = (a, c) if wl[a] <= wl[c] else (c, a)
         ws, ls = target.units[BY_NAME[small].kind]
         ns, m = to_units(wl[small] / (ws / ls), tol=0.25)
@@ -221,9 +219,5 @@ def absolute_sizes(ratios: Ratios, dev_tt, target: Target) -> dict[str, Size]:
         q = wl[big] / wl[small] * sizes[small].wl / (wb / lb)
         ns, m = to_units(q, tol=0.03)
         sizes[big] = Size(wb, lb, ns, m)
-    del wa, la, wc, lc
     return sizes
 
-
-def ratios_dict(r: Ratios) -> dict:
-    return asdict(r)

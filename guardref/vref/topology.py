@@ -7,8 +7,10 @@
 
 Each branch holds one device type, so within a branch the mobility cancels; the branches talk
 to each other only through gates. Every PMOS sits in its own n-well tied to its source.
-A device longer than the kit's model range is drawn as a series stack of equal segments
-sharing gate and bulk (LVS sees the segments; the netlist names them Tk_1..Tk_n).
+Every device is built of its kit's unit transistor (kits/<kit>.yaml `units`): ns units in series
+(netlist names Tk_1..Tk_ns, gate and bulk shared) with m units in parallel at each position, so
+ratios between devices are ratios of unit counts: they match in layout, LVS sees whole units, and
+the hand model, extracted on the unit, holds.
 """
 from __future__ import annotations
 
@@ -58,9 +60,6 @@ class Size:
     @property
     def gate_area(self) -> float:
         return self.m * self.ns * self.w * self.l
-
-    def segments(self, kit: Kit | None = None) -> int:
-        return self.ns
 
     def text(self) -> str:
         return f"W={self.w:g} L={self.l:g} um, {self.ns} in series x {self.m} in parallel"

@@ -272,8 +272,9 @@ from the square law the cancellation is built on.
   unit-built sizing (ratios a1 = 67.4, r = 1.314, ρ = 27.2; long devices 1 µm wide, stacked at
   the kit's 20 µm length limit; wide devices 2 µm long — `designs/vref/exploration.yaml`,
   rebuilt by the command) holds, over the five corners: TC 128–171 ppm/°C, line 1.59–3.28 %/V,
-  DC PSRR 29.1–39.6 dB, VREF 0.739–0.900 V (0.819 V at tt), peak current 4.6 µA. No design of the
-  search held 2 %/V at all five corners; the model's best for line alone is 3.6 %/V and its
+  DC PSRR 29.1–39.6 dB, VREF 0.739–0.900 V (0.819 V at tt), peak current 4.6 µA. No design of that
+  search (run from throw-away scripts, not committed: only its best design is reproducible, by
+  the command above) held 2 %/V at all five corners; the model's best for line alone is 3.6 %/V and its
   best TC under line caps of 3.6, 4 and 5 %/V is 302, 293 and 268 ppm/°C.
 * **SG13G2.** The model's front over the five corners: line under 25, 30, 36 %/V buys at best
   3418, 2562, 1494 ppm/°C; no design under 24 %/V exists on the model. The milestone design
