@@ -2,13 +2,14 @@
 # `make` (or `make help`) lists the targets. Every target works on KIT (sky130 or sg13g2).
 
 KIT    ?= sky130
+FORM   ?= full
 PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.installed-$(shell cat requirements.txt | cksum | cut -d' ' -f1)
 
 .DEFAULT_GOAL := help
-.PHONY: help venv tools kitinfo extract size accept confirm feasibility run test unit clean
+.PHONY: help venv tools kitinfo extract size optimise accept signoff confirm run test unit clean
 
 help: ## list the targets (this text)
 	@echo "guardref-tile — KIT=$(KIT) (sky130 | sg13g2)"
@@ -37,19 +38,24 @@ extract: venv tools ## device parameters of KIT over corners and temperature (bu
 size: venv tools ## square-law start + model refinement -> build/KIT/vref/sizing/vref.spice
 	$(PY) -m guardref size --kit $(KIT)
 
-accept: size ## copy the sized netlist to designs/vref/KIT/vref.spice (the committed design)
-	cp build/$(KIT)/vref/sizing/vref.spice designs/vref/$(KIT)/vref.spice
+optimise: venv tools ## Optuna + random baseline over the corners -> build/KIT/vref/optimise, docs/reports
+	$(PY) -m guardref optimise --kit $(KIT)
+
+accept: venv tools ## make the optimiser's best design the committed one (designs/vref/KIT/design.yaml)
+	$(PY) -m guardref accept --kit $(KIT)
+
+signoff: venv tools ## every bench, full form, on the committed design -> results.json, datasheet
+	$(PY) -m guardref signoff --kit $(KIT) --form $(FORM)
 
 confirm: venv tools ## tt/27 C benches of the committed design against the hand analysis
 	$(PY) -m guardref confirm --kit $(KIT)
 
-feasibility: venv tools ## evidence behind the spec revisions -> docs/reports/KIT_vref_feasibility.md
-	$(PY) -m guardref feasibility --kit $(KIT)
-
-run: venv tools ## the main job for KIT: extract, size, simulate, check, write the reports
+run: venv tools ## the main job for KIT: extract, size, optimise, sign off (full form), datasheet
 	$(PY) -m guardref extract --kit $(KIT)
 	$(PY) -m guardref size --kit $(KIT)
-	$(PY) -m guardref confirm --kit $(KIT) --netlist build/$(KIT)/vref/sizing/vref.spice
+	$(PY) -m guardref optimise --kit $(KIT)
+	$(PY) -m guardref confirm --kit $(KIT)
+	$(PY) -m guardref signoff --kit $(KIT) --form full
 
 unit: venv ## the unit tests alone (no kit needed)
 	$(PY) -m pytest -m "not kit"

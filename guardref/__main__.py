@@ -13,12 +13,20 @@ def main(argv=None) -> int:
     for name, help_ in (("extract", "device parameters (VT, kp, n, body effect) over corners and temperature"),
                         ("size", "hand-analysis sizing of T1..T8; writes build/<kit>/vref/sizing/vref.spice"),
                         ("confirm", "tt/27 C benches against the hand analysis; writes the report"),
-                        ("feasibility", "corner figures and model fronts behind the spec revisions"),
+                        ("optimise", "Optuna (and a random-search baseline) minimise gate area subject to the spec"),
+                        ("accept", "make the optimiser's best design the committed one"),
+                        ("signoff", "every bench over the corners and Monte Carlo; results.json and datasheet"),
                         ("kitinfo", "what the project reads from a kit")):
         p = sub.add_parser(name, help=help_)
         p.add_argument("--kit", default="sky130")
         if name == "confirm":
             p.add_argument("--netlist", help="netlist to check (default: designs/vref/<kit>/vref.spice)")
+        if name == "optimise":
+            p.add_argument("--trials", type=int, help="evaluations per search (default: designs/vref/search.yaml)")
+            p.add_argument("--no-baseline", action="store_true", help="skip the random-search baseline")
+        if name == "signoff":
+            p.add_argument("--form", default="short", help="short (CI: typical and two extreme corners) or full")
+            p.add_argument("--design", help="a design.yaml to sign off instead of the committed one")
     args = ap.parse_args(argv)
     try:
         if args.cmd == "kitinfo":
@@ -33,9 +41,19 @@ def main(argv=None) -> int:
         elif args.cmd == "size":
             from .flows import size_flow
             size_flow(args.kit)
-        elif args.cmd == "feasibility":
-            from .flows import feasibility_flow
-            feasibility_flow(args.kit)
+        elif args.cmd == "optimise":
+            from .flows import optimise_flow
+            optimise_flow(args.kit, args.trials, not args.no_baseline)
+        elif args.cmd == "accept":
+            from .flows import accept_flow
+            accept_flow(args.kit)
+        elif args.cmd == "signoff":
+            from pathlib import Path
+            from .flows import signoff_flow
+            out = signoff_flow(args.kit, args.form, Path(args.design).resolve() if args.design else None)
+            if not all(r["pass"] for r in out["rows"]):
+                print("error: the design fails the rows marked FAIL above", file=sys.stderr)
+                return 1
         elif args.cmd == "confirm":
             from .flows import confirm_flow
             if not confirm_flow(args.kit, args.netlist):

@@ -121,6 +121,17 @@ def read_sizes(kit, path: Path) -> dict[str, topology.Size]:
     return sizes
 
 
+def read_design(kit, path: Path):
+    """The Design a netlist was generated from, read back from its header (sizes and trim lines)."""
+    from .vref.design import Design, TrimBit
+    bits = []
+    for line in path.read_text().splitlines():
+        parts = line.split()
+        if len(parts) == 5 and parts[0] == "*" and parts[1].startswith("TRIM") and parts[1].endswith(":"):
+            bits.append(TrimBit(int(parts[1][4:-1]), parts[2], parts[3], int(parts[4].lstrip("+"))))
+    return Design(read_sizes(kit, path), sorted(bits, key=lambda b: b.bit))
+
+
 # ------------------------------------------------------------------------------- confirmation
 def region_check(kit, sizes, op: dict, vdd: float, temp: float) -> dict[str, dict]:
     """Region of each device in simulation, judged from its terminal voltages and the kit model's
@@ -149,7 +160,9 @@ def confirm_flow(kit_name: str, netlist: str | None = None) -> bool:
     dut = Path(netlist).resolve() if netlist else design_path(kit.name).resolve()
     if not dut.exists():
         raise GuardrefError(f"{dut} is missing: run `make size KIT={kit.name}` (and `make accept`) first")
-    sizes = read_sizes(kit, dut)
+    dz = read_design(kit, dut)
+    sizes = dz.sizes
+    code = int(spec.conditions["trim_default_code"])
     vdd, temp = kit.vdd_nominal, 27.0
     say(f"[{kit.name}] operating point at {kit.typical}, {temp:g} C, VDD = {vdd} V")
     from .ngspice import run_many
@@ -158,8 +171,8 @@ def confirm_flow(kit_name: str, netlist: str | None = None) -> bool:
     lo, hi = spec.conditions["supply_rel"]
     extremes = [(c, spec.conditions["temp_min"], vdd * lo) for c in kit.process_corners] + \
                [(c, spec.conditions["temp_max"], vdd * hi) for c in kit.process_corners]
-    results = run_many(kit, [benches.op_deck(kit, dut, sizes, kit.typical, temp, vdd)] +
-                       [benches.op_deck(kit, dut, sizes, c, t, v) for c, t, v in extremes])
+    results = run_many(kit, [benches.op_deck(kit, dut, sizes, kit.typical, temp, vdd, code)] +
+                       [benches.op_deck(kit, dut, sizes, c, t, v, code) for c, t, v in extremes])
     op = benches.read_op(results[0])
     extreme_rows = []
     for (c, t, v), res_x in zip(extremes, results[1:]):
@@ -172,7 +185,7 @@ def confirm_flow(kit_name: str, netlist: str | None = None) -> bool:
                              ", ".join(f"{n} in {reg[n]['region']}" for n in bad) or "none"))
     regions = region_check(kit, sizes, op, vdd, temp)
     p = sizing.params_at(params[kit.typical], temp)
-    wl = {k: s.wl for k, s in sizes.items()}
+    wl = {k: (dz.wl_at(k, code) if k in ("T7", "T8") and dz.bits else s.wl) for k, s in sizes.items()}
     hand = model.solve_chain(model.TableDevices(params[kit.typical], temp), wl, vdd)
     hand_regions = model.regions(p, hand, vdd)
     tol = spec.conditions["hand_vs_sim"]
@@ -264,48 +277,115 @@ def write_confirm_report(kit, dut, sizes, rows, dev_rows, ok, tol, extreme_rows,
     return path
 
 
-# ------------------------------------------------------------------------------- feasibility
-def feasibility_flow(kit_name: str):
-    """Section 7 of the hand analysis: the designs and model fronts behind the spec revisions."""
-    import yaml
-    from .vref import feasibility
+# ------------------------------------------------------------------------------- sign-off (issue 3)
+def design_yaml(kit_name: str) -> Path:
+    return DESIGNS / kit_name / "design.yaml"
+
+
+def write_netlist(kit, dz, path: Path, t1_scale: int = 1) -> Path:
+    from .vref.design import subckt
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(subckt(kit, dz, t1_scale=t1_scale))
+    return path
+
+
+def signoff_flow(kit_name: str, form: str = "short", design: Path | None = None, t1_scale: int = 1,
+                 datasheet: bool | None = None) -> dict:
+    """Every bench of a form on a design; results.json, the terminal table and (for the committed
+    design) the datasheet. t1_scale plants the brief's fault (T1 wider) in a copy of the netlist."""
+    import time
+    from . import datasheet as ds
+    from .vref import signoff
+    from .vref.design import load_design
     kit = load_kit(kit_name)
     spec = load_spec("vref", kit.name)
-    params = device_params(kit)
-    target = target_for(kit, spec)
-    cfg = yaml.safe_load((DESIGNS / "exploration.yaml").read_text())
-    folder = BUILD / kit.name / "vref" / "feasibility"
-    folder.mkdir(parents=True, exist_ok=True)
-    designs = {"milestone-1 (designs/vref/%s/vref.spice)" % kit.name: design_path(kit.name)}
-    for name, d in (cfg.get(kit.name) or {}).items():
-        r = d["ratios"]
-        sizes = feasibility.one_width_design(kit, params[kit.typical], sizing.Ratios(r["a1"], r["r"], 1.0, r["rho"]),
-                                             float(d["i_branch"]))
-        path = folder / f"{name}.spice"
-        path.write_text(topology.subckt(kit, sizes, header=f"exploration design '{name}' (designs/vref/exploration.yaml)"))
-        designs[f"{name} ({path.relative_to(ROOT)})"] = path
-    lines = [f"# VREF feasibility evidence: {kit.name}", "",
-             f"Generated by `make feasibility KIT={kit.name}`; cited in docs/vref_hand_analysis.md section 7.", "",
-             "## Designs simulated over the process corners", "",
-             f"Default trim (no trim yet), temperatures {'/'.join(f'{t:g}' for t in target.temps)} °C, supply "
-             f"{target.supply_rel[0]:g}…{target.supply_rel[1]:g} × nominal. TC: box method; line: end points of the "
-             "supply range, worst temperature; PSRR: local slope at nominal supply.", ""]
-    for title, path in designs.items():
-        say(f"[{kit.name}] corners of {title}")
-        fig = feasibility.corner_figures(kit, path, target.temps, target.supply_rel)
-        lines += [f"### {title}", "",
-                  _md_table(("corner", "VREF (V)", "TC (ppm/°C)", "line (%/V)", "DC PSRR (dB)", "I max (µA)"),
-                            [(c, f"{f['vref']:.4f}", f"{f['tc_ppm']:.0f}", f"{f['line_pct']:.2f}", f"{f['psrr_db']:.1f}",
-                              f"{f['i_max'] * 1e6:.2f}") for c, f in fig.items()]), ""]
-    caps = cfg["pareto_line_caps"][kit.name]
-    say(f"[{kit.name}] model front: best worst-corner TC under line caps {caps}")
-    front = feasibility.pareto(params, target, caps)
-    lines += ["## Hand-model front (all five corners)", "",
-              "Best worst-corner TC the model finds with line regulation held under each cap "
-              "(ratios a1, r, rho; s = 1). The model has no channel-length modulation.", "",
-              _md_table(("line cap (%/V)", "a1", "r", "rho", "TC (ppm/°C)", "line (%/V)"),
-                        [(f"{p['cap']:g}", f"{p['a1']:.3g}", f"{p['r']:.3g}", f"{p['rho']:.3g}", f"{p['tc_ppm']:.0f}",
-                          f"{p['line_pct']:.2f}") for p in front]), ""]
+    signoff.form_settings(spec, form)                      # a bad form name stops here, before any run
+    src = design or design_yaml(kit.name)
+    dz = load_design(src)
+    committed = design is None and t1_scale == 1
+    view = "sch" if committed else ("fault_t1" if t1_scale != 1 else "sch_" + src.stem)
+    folder = BUILD / kit.name / "vref" / view
+    netlist = write_netlist(kit, dz, folder / "vref.spice", t1_scale)
+    say(f"[{kit.name}] sign-off ({form} form) of {src.relative_to(ROOT) if src.is_relative_to(ROOT) else src}"
+        + (f", T1 x{t1_scale} (planted fault)" if t1_scale != 1 else ""))
+    t0 = time.monotonic()
+    raw = signoff.run_benches(kit, netlist.resolve(), spec, form)
+    fig = signoff.figures(raw, spec, dz, kit)
+    rows = signoff.check(fig, spec)
+    seconds = time.monotonic() - t0
+    res = ds.write_results(kit.name, "vref", view, rows, dict(form=form, design=str(src), netlist=str(netlist),
+                                                              seconds=round(seconds, 1)))
+    print(f"\n{kit.name} vref, schematic, {form} form ({seconds:.0f} s):\n" + ds.table_text(rows))
+    say(f"[{kit.name}] wrote {res.relative_to(ROOT)}")
+    if datasheet if datasheet is not None else committed:
+        path = ds.write_vref_datasheet(kit, spec, dz, rows, raw, form, netlist, seconds)
+        say(f"[{kit.name}] wrote {path.relative_to(ROOT)}")
+    return dict(rows=rows, raw=raw, results=res)
+
+
+def accept_flow(kit_name: str, source: Path | None = None):
+    """Make the optimiser's best design the committed one (design.yaml and the vref.spice view)."""
+    from .vref import optimise
+    from .vref.design import design_from_dict, load_design
+    kit = load_kit(kit_name)
+    src = source or BUILD / kit.name / "vref" / "optimise" / "best_design.yaml"
+    dz = load_design(src)
+    dz.save(design_yaml(kit.name), header=f"# {kit.name} vref: accepted from {src.name} (`make accept KIT={kit.name}`)\n"
+            "# The optimiser's choice (guardref/vref/optimise.py); the netlist vref.spice beside it is generated.")
+    write_netlist(kit, dz, design_path(kit.name))
+    say(f"[{kit.name}] accepted {src} -> {design_yaml(kit.name).relative_to(ROOT)}, {design_path(kit.name).relative_to(ROOT)}")
+
+
+def optimise_flow(kit_name: str, trials: int | None = None, baseline: bool = True):
+    """Optuna TPE from the hand start, and the random-search baseline on the same budget; the best
+    design goes to build/<kit>/vref/optimise/best_design.yaml and the comparison to docs/reports."""
+    from . import datasheet as ds
+    from .vref import optimise
+    kit = load_kit(kit_name)
+    spec = load_spec("vref", kit.name)
+    space = optimise.search_space(kit)
+    n = int(trials or space["trials"])
+    folder = BUILD / kit.name / "vref" / "optimise"
+    say(f"[{kit.name}] optimiser: TPE from the sizing equations' design, {n} trials (resumable: {folder}/study.db)")
+    tpe = optimise.run_study(kit, spec, n, "tpe", folder=folder)
+    runs = {"Optuna TPE": tpe}
+    if baseline:
+        say(f"[{kit.name}] baseline: random search, {n} trials")
+        runs["random search"] = optimise.run_study(kit, spec, n, "random", folder=folder)
+    code = int(spec.conditions["trim_default_code"])
+    best = optimise.build(kit, space, tpe["best_params"], code)
+    best.note = (f"optimiser trial {tpe['best_number']} of {tpe['n_trials']} (Optuna TPE), "
+                 f"{'feasible' if tpe['feasible'] else 'NOT feasible'} on the trim-bench figures")
+    best.save(folder / "best_design.yaml")
+    plt = ds._plt()
+    fig, ax = plt.subplots()
+    for name, r in runs.items():
+        ax.semilogy(range(1, len(r["history"]) + 1), r["history"], label=name)
+    ax.set_xlabel("evaluation"), ax.set_ylabel("best cost so far (µm² + penalty)")
+    ax.set_title(f"{kit.name}: optimiser convergence")
+    ax.legend()
+    img = ds.DATASHEETS / "img"
+    img.mkdir(parents=True, exist_ok=True)
+    fig.tight_layout()
+    fig.savefig(img / f"{kit.name}_vref_optimiser.png")
+    plt.close(fig)
+    rows = [[name, r["n_trials"], r["n_feasible"], r["first_feasible"] or "—", r["evaluations_to_best"],
+             f"{r['best_area_um2']:.0f}" if r["best_area_um2"] else "—", "yes" if r["feasible"] else "no"]
+            for name, r in runs.items()]
+    fb = tpe["best_figures"] or {}
+    text = [f"# VREF optimiser: {kit.name}", "",
+            f"Generated by `make optimise KIT={kit.name}`. Objective: total gate area (trim segments and switches "
+            f"included) plus {optimise.PENALTY:g} µm² per unit of relative violation of the spec rows the trim "
+            "bench measures (TC over the three temperatures, line regulation, peak current, VREF at tt, trim range, "
+            "largest step, monotonicity, trimmed error, area), at every process corner. Search space and start: "
+            "`designs/vref/search.yaml`. The sign-off (`make signoff`) then runs every bench on the accepted design.", "",
+            ds.md_table(["search", "evaluations", "feasible", "first feasible at", "evaluations to its best",
+                         "best area (µm²)", "found a feasible design"], rows), "",
+            f"![convergence](../datasheets/img/{kit.name}_vref_optimiser.png)", "",
+            f"Best TPE design (trial {tpe['best_number']}): knobs "
+            + ", ".join(f"{k} = {v:.4g}" if isinstance(v, float) else f"{k} = {v}" for k, v in tpe["best_params"].items()),
+            "", ds.md_table(["figure (trim bench)", "value"], [[k, f"{v:.4g}"] for k, v in fb.items()]), ""]
     REPORTS.mkdir(parents=True, exist_ok=True)
-    (REPORTS / f"{kit.name}_vref_feasibility.md").write_text("\n".join(lines))
-    say(f"[{kit.name}] wrote docs/reports/{kit.name}_vref_feasibility.md")
+    (REPORTS / f"{kit.name}_vref_optimiser.md").write_text("\n".join(text))
+    say(f"[{kit.name}] wrote {folder.relative_to(ROOT)}/best_design.yaml and docs/reports/{kit.name}_vref_optimiser.md")
+    return runs

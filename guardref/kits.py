@@ -58,6 +58,21 @@ class Kit:
     def process_corners(self) -> list[str]:
         return list(self.data["corners"]["process"])
 
+    @property
+    def extreme_corners(self) -> list[str]:
+        """The two process corners at the ends of VREF's spread (kits/<kit>.yaml says why)."""
+        return list(self.data["corners"]["extremes"])
+
+    def corners_for(self, which: str) -> list[str]:
+        """'typical', 'extremes' (typical and the two extremes) or 'all' process corners."""
+        if which == "typical":
+            return [self.typical]
+        if which == "extremes":
+            return [self.typical] + self.extreme_corners
+        if which == "all":
+            return self.process_corners
+        raise GuardrefError(f"corner set '{which}' is not one of typical, extremes, all")
+
     def mismatch_corner(self, corner: str | None = None) -> str:
         return self.data["corners"]["mismatch"].format(corner=corner or self.typical)
 

@@ -12,6 +12,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -44,6 +45,7 @@ class Result:
     label: str
     log: str
     texts: dict[str, str]          # each output file's text, read before the folder is removed
+    seconds: float = 0.0           # wall-clock time of the ngspice run
 
     def table(self, name: str) -> dict[str, np.ndarray]:
         return parse_wrdata(self.texts[name])
@@ -86,6 +88,7 @@ def run_one(kit: Kit, deck: Deck, keep: bool = False, timeout: float = 600) -> R
     (folder / "deck.sp").write_text(deck.text)
     env = kit.env()
     env["OMP_NUM_THREADS"] = "1"
+    t0 = time.monotonic()
     try:
         proc = subprocess.run([ngspice_exe(), "-b", "deck.sp"], cwd=folder, env=env,
                               capture_output=True, text=True, timeout=timeout)
@@ -104,10 +107,10 @@ def run_one(kit: Kit, deck: Deck, keep: bool = False, timeout: float = 600) -> R
     texts = {n: p.read_text() for n, p in files.items()}
     if not keep:
         shutil.rmtree(folder, ignore_errors=True)
-    return Result(deck.label, log, texts)
+    return Result(deck.label, log, texts, time.monotonic() - t0)
 
 
-def run_many(kit: Kit, decks: list[Deck], progress: bool = True) -> list[Result]:
+def run_many(kit: Kit, decks: list[Deck], progress: bool = True, timeout: float = 600) -> list[Result]:
     """Run decks in parallel, one ngspice each; results in the order of `decks`."""
     n = len(decks)
     done = 0
@@ -115,7 +118,7 @@ def run_many(kit: Kit, decks: list[Deck], progress: bool = True) -> list[Result]
 
     def job(i: int):
         nonlocal done
-        results[i] = run_one(kit, decks[i])
+        results[i] = run_one(kit, decks[i], timeout=timeout)
         done += 1
         if progress:
             print(f"\r  [{kit.name}] {done}/{n} simulations done ({decks[i].label})".ljust(100), end="",

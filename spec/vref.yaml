@@ -10,8 +10,18 @@ conditions:
   temp_points: [-20, 5, 30, 55, 80]   # box-method TC: (max - min) / (VREF(30 C) * 100 K)
   supply_rel: [0.9, 1.1]     # nominal supply +-10 % (kit nominal: kits/<kit>.yaml)
   supply_points: 5
-  trim_default_code: 8       # 1000: the untrimmed default, mid-range
-  mc_seed: 42                # fixed-seed Monte Carlo (local mismatch)
+  temp_step: 5               # C, step of the TC bench's temperature sweep
+  temp_ref: 27               # C, where PSRR, trim, Monte Carlo and VREF_typ are read (the trim temperature)
+  psrr_freq: [1, 1.0e+6]     # Hz, the PSRR bench's sweep; DC PSRR is read at the lowest frequency
+  startup_ramps: [1.0e-6, 1.0e-3]   # s, supply ramps 0 -> VDD of the start-up bench
+  startup_window: 5.0e-4     # s simulated after the ramp ends
+  startup_band: 0.01         # VREF "started" when it stays within 1 % of its final value
+  trim_default_code: 7       # 0111: the untrimmed default, mid-range (the MSB element, T7 wide, is off)
+  mc_seed: 42                # fixed-seed Monte Carlo (local mismatch); deck k of a corner uses seed 42 + k
+  mc_chunk: 15               # samples per Monte Carlo deck (the decks run in parallel)
+  forms:                     # the short form runs in CI; the full form in `make run`
+    short: {corners: extremes, mc_samples: 60, mc_corners: typical, startup_corners: extremes}
+    full:  {corners: all, mc_samples: 200, mc_corners: all, startup_corners: all}
   hand_vs_sim:               # issue 2: how far simulation may stray from the hand model at tt, 27 C
     vref_abs: 0.050          # V: model ignores CLM, narrow/short-channel VT shifts, mobility degradation
     node_abs: 0.050          # V, V2 V3 V4

@@ -30,3 +30,16 @@ def need_kit():
     why = kit_available()
     if why:
         pytest.fail(f"kit tests cannot run: {why}")   # CI must not pass by skipping the benches
+
+
+def pytest_terminal_summary(terminalreporter):
+    """Every spec row the run measured, with the brief's figure beside the limit in force."""
+    import json
+    from guardref.datasheet import table_text
+    for path in sorted((ROOT / "build").glob("*/*/sch/results.json")):
+        data = json.loads(path.read_text())
+        rows = [dict(id=r["id"], kind=r["kind"], brief=r["brief_limit"], limit=r["limit"], measured=r["worst"],
+                     unit=r["unit"], corner=r["corner"], **{"pass": r["pass"]}) for r in data["rows"]]
+        terminalreporter.write_sep("-", f"{data['kit']} {data['block']} ({data['view']}, {data.get('form', '?')} form): "
+                                        f"{path.relative_to(ROOT)}")
+        terminalreporter.write_line(table_text(rows))

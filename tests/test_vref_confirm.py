@@ -1,4 +1,5 @@
-"""Milestone-1 benches on both kits: the committed sized netlists at tt, 27 C, nominal supply,
+"""Hand analysis against simulation on both kits: the committed netlists at tt, 27 C, nominal supply
+(default trim code),
 held against the hand analysis (node voltages, current) and the regions the paper names
 (T1 triode, T2..T8 saturated). Needs $PDK_ROOT and ngspice."""
 import json
@@ -6,7 +7,7 @@ import json
 import pytest
 
 from guardref import BUILD
-from guardref.flows import confirm_flow, design_path, read_sizes, size_flow
+from guardref.flows import confirm_flow, design_path
 from guardref.kits import load_kit
 from guardref.ngspice import Deck, SimulationError, run_one
 
@@ -23,15 +24,6 @@ def test_confirmation_bench(kit, need_kit):
     assert regions["T1"] == "triode", regions
     assert all(regions[f"T{i}"] == "saturation" for i in range(2, 9)), regions
     assert ok, f"hand analysis and simulation disagree beyond the stated limits: docs/reports/{kit}_vref_hand_vs_sim.md"
-
-
-@pytest.mark.parametrize("kit", KITS)
-def test_sizing_reproduces_the_committed_design(kit, need_kit):
-    """The committed netlist is what the sizing code gives from the kit (no hand edits)."""
-    k = load_kit(kit)
-    fresh = size_flow(kit)
-    committed = read_sizes(k, design_path(kit))
-    assert fresh == committed
 
 
 def test_failed_simulation_says_so(need_kit):

@@ -2,7 +2,9 @@
 * Node voltages, supply current and each transistor's own vth/vdsat/id from the kit model.
 {lib}
 .include {dut}
-XV VDD 0 VREF vref
+XV VDD 0 VREF {trim_pins} vref
+{trim_sources}
+{nodeset}
 VDD VDD 0 {vdd}
 .control
 set wr_singlescale

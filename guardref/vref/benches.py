@@ -1,6 +1,8 @@
-"""Benches of the VREF block: ngspice control scripts in benches/vref/, filled from the spec.
+"""Benches of the VREF block: the ngspice control scripts of benches/vref/, filled from the spec.
 
-Each deck runs in its own temporary folder (guardref.ngspice); many decks run in parallel.
+One bench per measured quantity (vref_tb-<quantity>.sp); every sweep bound comes from
+spec/vref.yaml `conditions` (and the kit's nominal supply), none is typed here. Each deck runs in
+its own temporary folder (guardref.ngspice) and many run in parallel.
 """
 from __future__ import annotations
 
@@ -8,25 +10,158 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import ROOT, GuardrefError
 from ..kits import Kit
-from ..ngspice import Deck, Result, run_many
-from .. import ROOT
+from ..ngspice import Deck, Result
+from .design import N_BITS
 from .topology import DEVICES, Size
 
 BENCH_DIR = ROOT / "benches" / "vref"
+N_CODES = 2 ** N_BITS
 
 
 def _template(name: str) -> str:
     return (BENCH_DIR / name).read_text()
 
 
+def code_pins(code: int) -> str:
+    """TRIM0..TRIM3 tied to the supply rails for a fixed code (a 1 follows VDD when it moves)."""
+    return " ".join("VDD" if (code >> b) & 1 else "0" for b in range(N_BITS))
+
+
+def _fill(name: str, kit: Kit, corner: str, dut: Path, code: int | None, **kw) -> str:
+    """code: a fixed trim code (pins tied to the rails) or None (the code swept by VCODE)."""
+    vdd = kw.get("vdd", kit.vdd_nominal)
+    if code is None:
+        pins = " ".join(f"TRIM{b}" for b in range(N_BITS))
+        # bit b of V(code) at 0 or V(VDD); floor() of an exact integer sweep point (bench only)
+        sources = "\n".join(
+            f"BTRIM{b} TRIM{b} 0 V = V(VDD)*(floor(V(code)/{2 ** b}+0.01) - 2*floor(V(code)/{2 ** (b + 1)}+0.01))"
+            for b in range(N_BITS)) + "\nVCODE code 0 0"
+    else:
+        pins, sources = code_pins(code), ""
+    return _template(name).format(kit=kit.name, corner=corner, lib=kit.lib_line(corner), dut=dut,
+                                  trim_pins=pins, trim_sources=sources, nodeset=nodeset(kit, vdd),
+                                  last_code=N_CODES - 1, **kw)
+
+
+def nodeset(kit: Kit, vdd: float) -> str:
+    """Starting guesses for the chain's nodes (fractions of VDD, kits/<kit>.yaml): the nanoampere
+    branches otherwise send every operating point through thousands of gmin-stepping iterations."""
+    frac = kit.data.get("nodeset", {})
+    return ".nodeset " + " ".join(f"v({'xv.' + n if n != 'vref' else n})={f * vdd:.4g}" for n, f in frac.items()) \
+        if frac else ""
+
+
+def supplies(kit: Kit, cond: dict) -> list[float]:
+    lo, hi = cond["supply_rel"]
+    return [round(kit.vdd_nominal * x, 4) for x in (lo, 1.0, hi)]
+
+
+# ------------------------------------------------------------------------------ decks
+def tc_deck(kit, dut, corner, cond, code) -> Deck:
+    sup = supplies(kit, cond)
+    text = _fill("vref_tb-tc.sp", kit, corner, dut, code, vdd=kit.vdd_nominal,
+                 supplies=" ".join(f"{v:g}" for v in sup), temp_min=cond["temp_min"],
+                 temp_max=cond["temp_max"], temp_step=cond["temp_step"])
+    return Deck(f"tc_{corner}", text, tuple(f"tc_v{v:g}.txt" for v in sup))
+
+
+def line_deck(kit, dut, corner, cond, code) -> Deck:
+    lo, hi = cond["supply_rel"]
+    v = kit.vdd_nominal
+    temps = cond["temp_points"]
+    text = _fill("vref_tb-line.sp", kit, corner, dut, code, vdd=v, temps=" ".join(f"{t:g}" for t in temps),
+                 vdd_lo=lo * v, vdd_hi=hi * v, vdd_step=(hi - lo) * v / (cond["supply_points"] - 1))
+    return Deck(f"line_{corner}", text, tuple(f"line_t{t:g}.txt" for t in temps))
+
+
+def psrr_deck(kit, dut, corner, cond, code) -> Deck:
+    f_min, f_max = cond["psrr_freq"]
+    text = _fill("vref_tb-psrr.sp", kit, corner, dut, code, vdd=kit.vdd_nominal, temp=cond["temp_ref"],
+                 f_min=f_min, f_max=f_max)
+    return Deck(f"psrr_{corner}", text, ("psrr.txt",))
+
+
+def iq_deck(kit, dut, corner, cond, code) -> Deck:
+    sup = supplies(kit, cond)
+    temps = cond["temp_points"]
+    text = _fill("vref_tb-iq.sp", kit, corner, dut, code, vdd=kit.vdd_nominal,
+                 temps=" ".join(f"{t:g}" for t in temps), supplies_lo=sup[0], supplies_hi=sup[-1],
+                 supplies_step=(sup[-1] - sup[0]) / 2)
+    return Deck(f"iq_{corner}", text, tuple(f"iq_t{t:g}.txt" for t in temps))
+
+
+def trim_deck(kit, dut, corner, cond, temp=None, vdd=None) -> Deck:
+    v = kit.vdd_nominal if vdd is None else vdd
+    temp = cond["temp_ref"] if temp is None else temp
+    text = _fill("vref_tb-trim.sp", kit, corner, dut, None, vdd=v, temp=temp)
+    return Deck(f"trim_{corner}_{temp:g}C_{v:g}V", text, ("out.txt",))
+
+
+def trimgrid_deck(kit, dut, corner, points) -> Deck:
+    """points: [(temp, vdd)]; one out_<i>.txt per point (the trim sources follow V(VDD))."""
+    lines, outs = [], []
+    for i, (t, v) in enumerate(points):
+        lines += [f"option temp={t:g}", f"alter VDD dc = {v:g}",
+                  f"dc VCODE 0 {N_CODES - 1} 1", "let iq = -i(VDD)", f"wrdata out_{i}.txt v(VREF) iq", "destroy all"]
+        outs.append(f"out_{i}.txt")
+    text = _fill("vref_tb-trimgrid.sp", kit, corner, dut, None, vdd=kit.vdd_nominal, point_loop="\n".join(lines))
+    return Deck(f"trimgrid_{corner}", text, tuple(outs))
+
+
+def startup_deck(kit, dut, corner, cond, code, ramp: float, temp: float) -> Deck:
+    settle = cond["startup_window"]
+    tstop = ramp + settle
+    text = _fill("vref_tb-startup.sp", kit, corner, dut, code, vdd=kit.vdd_nominal, ramp=ramp, temp=temp,
+                 tstep=tstop / 2000, tstop=tstop, tmax=tstop / 500)
+    return Deck(f"startup_{corner}_{temp:g}C_{ramp:g}s", text, ("startup.txt",))
+
+
+def mc_deck(kit, dut, corner, cond, samples: int, chunk: int = 0) -> Deck:
+    """One chunk of the Monte Carlo: its own fixed seed (mc_seed + chunk), so the samples do not
+    depend on how many cores share the work."""
+    v = kit.vdd_nominal
+    text = _fill("vref_tb-mc.sp", kit, kit.mismatch_corner(corner), dut, None, vdd=v, temp=cond["temp_ref"],
+                 seed=int(cond["mc_seed"]) + chunk, samples=samples)
+    return Deck(f"mc_{corner}_{chunk}", text, ("out.txt",))
+
+
+def mc_chunks(cond, samples: int) -> list[int]:
+    """Sample counts of the Monte Carlo decks (spec: mc_chunk samples a deck)."""
+    size = int(cond.get("mc_chunk", samples))
+    return [min(size, samples - i) for i in range(0, samples, size)]
+
+
+# ------------------------------------------------------------------------------ readers
+def read_tables(res: Result, names) -> dict:
+    return {n: {k.lower(): v for k, v in res.table(n).items()} for n in names}
+
+
+def read_codes(res: Result) -> np.ndarray:
+    """out.txt of the trim / MC benches (rows: code, VREF, code, Iq; 16 rows a sample)
+    -> array [sample, code, (VREF, Iq)]."""
+    rows = np.loadtxt(res.texts["out.txt"].splitlines(), ndmin=2)
+    if len(rows) % N_CODES or not np.allclose(rows[:N_CODES, 0], np.arange(N_CODES)):
+        raise GuardrefError(f"{res.label}: expected {N_CODES} codes per sample in out.txt, got {len(rows)} rows")
+    return rows[:, [1, 2]].reshape(-1, N_CODES, 2)
+
+
+# ------------------------------------------------------------------------------ confirmation (issue 2)
 def _source_segment(kit: Kit, name: str, sizes: dict[str, Size]) -> str:
     """Instance path of the segment at a device's source end (the device itself if not a stack)."""
     ns = sizes[name].ns
+    if name == "T7":         # T7's stack is listed from its source (VREF) down
+        return "xv.xt7" if ns == 1 else "xv.xt7_1"
+    if name == "T8":         # T8 (PMOS) is listed from its source (VDD, or the trim section) down
+        return "xv.xt8" if ns == 1 else "xv.xt8_1"
+    if name in ("T5", "T6"):
+        return f"xv.x{name}" if ns == 1 else f"xv.x{name}_1"
     return f"xv.x{name}" if ns == 1 else f"xv.x{name}_{ns}"
 
 
-def op_deck(kit: Kit, dut: Path, sizes: dict[str, Size], corner: str, temp: float, vdd: float) -> Deck:
+def op_deck(kit: Kit, dut: Path, sizes: dict[str, Size], corner: str, temp: float, vdd: float,
+            code: int) -> Deck:
     lets, vecs = [], []
     for dev in DEVICES:
         inst = _source_segment(kit, dev.name, sizes)
@@ -34,9 +169,8 @@ def op_deck(kit: Kit, dut: Path, sizes: dict[str, Size], corner: str, temp: floa
             v = f"{what}_{dev.name.lower()}"
             lets.append(f"let {v} = {kit.probe(inst, dev.kind, what)}")
             vecs.append(v)
-    text = _template("op.sp").format(kit=kit.name, corner=corner, temp=temp, vdd=vdd,
-                                     lib=kit.lib_line(corner), dut=dut,
-                                     probe_lets="\n".join(lets), probe_vecs=" ".join(vecs))
+    text = _fill("op.sp", kit, corner, dut, code, temp=temp, vdd=vdd,
+                 probe_lets="\n".join(lets), probe_vecs=" ".join(vecs))
     return Deck(f"op_{corner}_{temp:g}C_{vdd:g}V", text, ("op.txt",))
 
 
@@ -49,26 +183,4 @@ def read_op(res: Result) -> dict:
         n = dev.name.lower()
         out["devices"][dev.name] = dict(id=abs(row[f"id_{n}"]), vth=abs(row[f"vth_{n}"]),
                                         vdsat=abs(row[f"vdsat_{n}"]))
-    return out
-
-
-def dc_deck(kit: Kit, dut: Path, corner: str, temps, vdd: float, vdd_lo: float, vdd_hi: float,
-            vdd_step: float) -> Deck:
-    text = _template("dc_sweep.sp").format(kit=kit.name, corner=corner, lib=kit.lib_line(corner), dut=dut,
-                                           vdd=vdd, temps=" ".join(f"{t:g}" for t in temps),
-                                           vdd_lo=vdd_lo, vdd_hi=vdd_hi, vdd_step=vdd_step)
-    return Deck(f"dc_{corner}", text, tuple(f"dc_t{t:g}.txt" for t in temps))
-
-
-def read_dc(res: Result, temps) -> dict:
-    """{'vdd': array, 'temps': [...], 'vref': 2-D [temp, vdd], 'v2'.., 'i_vdd'}"""
-    out = {"temps": list(temps)}
-    keys = {"v(vref)": "vref", "v(xv.v2)": "v2", "v(xv.v3)": "v3", "v(xv.v4)": "v4", "i_vdd": "i_vdd"}
-    rows = {v: [] for v in keys.values()}
-    for t in temps:
-        tab = {k.lower(): v for k, v in res.table(f"dc_t{t:g}.txt").items()}
-        out["vdd"] = tab["v-sweep"]
-        for k, v in keys.items():
-            rows[v].append(tab[k])
-    out.update({k: np.array(v) for k, v in rows.items()})
     return out

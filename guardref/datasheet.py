@@ -1,0 +1,214 @@
+"""Results and datasheets, generated from one set of figures.
+
+write_results(): build/<kit>/<block>/<view>/results.json, one row per spec row (name, limit in
+force, brief's limit, worst measured value, corner, pass) - what a script reads.
+write_vref_datasheet(): docs/datasheets/<kit>_vref.md with the same rows, small PNG plots beside it
+and the sizes - what a person reads. Both are written only after every bench has run, so a failed
+simulation leaves no partial datasheet.
+"""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+import numpy as np
+
+from . import BUILD, ROOT
+
+DATASHEETS = ROOT / "docs" / "datasheets"
+
+
+def fmt(x, unit: str = "") -> str:
+    if x is None:
+        return "not measured"
+    if isinstance(x, (list, tuple)):
+        return f"{x[0]:g} … {x[1]:g}"
+    if isinstance(x, float):
+        ax = abs(x)
+        s = f"{x:.4g}" if ax < 1e4 else f"{x:.0f}"
+        return s
+    return str(x)
+
+
+def results_path(kit: str, block: str, view: str) -> Path:
+    return BUILD / kit / block / view / "results.json"
+
+
+def write_results(kit: str, block: str, view: str, rows: list[dict], extra: dict | None = None) -> Path:
+    path = results_path(kit, block, view)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    out = [dict(name=r["name"], id=r["id"], unit=r["unit"], kind=r["kind"], limit=r["limit"],
+                brief_limit=r["brief"], worst=r["measured"], corner=r["corner"], **{"pass": r["pass"]})
+           for r in rows]
+    path.write_text(json.dumps(dict(kit=kit, block=block, view=view, rows=out,
+                                    all_pass=all(r["pass"] for r in rows), **(extra or {})), indent=1))
+    return path
+
+
+def table_text(rows: list[dict]) -> str:
+    """Plain-text table for the terminal: brief's figure beside the limit in force and the measured."""
+    head = f"{'row':<20} {'brief':>10} {'limit':>16} {'measured':>12}  {'unit':<7} {'where':<34} result"
+    lines = [head, "-" * len(head)]
+    sym = {"max": "<= ", "min": ">= ", "equal": "= ", "range": ""}
+    for r in rows:
+        b = "—" if r["brief"] is None else sym[r["kind"]] + fmt(r["brief"])
+        lim = sym[r["kind"]] + fmt(r["limit"])
+        lines.append(f"{r['id']:<20} {b:>10} {lim:>16} {fmt(r['measured']):>12}  {r['unit']:<7} "
+                     f"{r['corner'][:34]:<34} {'pass' if r['pass'] else 'FAIL'}")
+    return "\n".join(lines)
+
+
+def md_table(head, rows) -> str:
+    out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    out += ["| " + " | ".join(str(x) for x in r) + " |" for r in rows]
+    return "\n".join(out)
+
+
+def spec_md(rows: list[dict], extra_cols: dict[str, list[dict]] | None = None) -> str:
+    sym = {"max": "≤ ", "min": "≥ ", "equal": "= ", "range": ""}
+    head = ["figure", "unit", "brief", "limit in force", "measured worst (schematic)", "at", "result"]
+    body = []
+    for r in rows:
+        b = "—" if r["brief"] is None else sym[r["kind"]] + fmt(r["brief"])
+        lim = sym[r["kind"]] + fmt(r["limit"]) + (" (revised)" if r.get("revised") else "")
+        body.append([r["name"], r["unit"], b, lim, fmt(r["measured"]), r["corner"],
+                     "pass" if r["pass"] else "**FAIL**"])
+    return md_table(head, body)
+
+
+# ------------------------------------------------------------------------------------- plots
+def _plt():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    plt.rcParams.update({"figure.figsize": (5.2, 3.4), "figure.dpi": 90, "font.size": 8,
+                         "axes.grid": True, "grid.alpha": 0.3})
+    return plt
+
+
+def vref_plots(kit, raw: dict, spec, folder: Path, prefix: str) -> dict[str, str]:
+    """Small PNGs from the raw bench data; returns {title: file name}."""
+    plt = _plt()
+    folder.mkdir(parents=True, exist_ok=True)
+    files = {}
+    vnom = kit.vdd_nominal
+    code = raw["code"]
+
+    def save(fig, name, title):
+        fig.tight_layout()
+        fig.savefig(folder / name)
+        plt.close(fig)
+        files[title] = name
+
+    fig, ax = plt.subplots()
+    for c, per_v in raw["tc"].items():
+        d = per_v[min(per_v, key=lambda v: abs(v - vnom))]
+        ax.plot(d["temp"], d["vref"] * 1e3, label=c)
+    ax.set_xlabel("temperature (°C)"), ax.set_ylabel("VREF (mV)")
+    ax.set_title(f"{kit.name}: VREF vs temperature, VDD {vnom:g} V, code {code}")
+    ax.legend(ncol=3)
+    save(fig, f"{prefix}_temp.png", "VREF against temperature, every corner")
+
+    fig, ax = plt.subplots()
+    for c, per_t in raw["line"].items():
+        for t, d in per_t.items():
+            if t in (min(per_t), max(per_t)):
+                ax.plot(d["vdd"], d["vref"] * 1e3, ls="-" if t == min(per_t) else "--", label=f"{c} {t:g} °C")
+    ax.set_xlabel("VDD (V)"), ax.set_ylabel("VREF (mV)")
+    ax.set_title(f"{kit.name}: VREF vs supply (nominal ±10 %)")
+    ax.legend(ncol=2, fontsize=6)
+    save(fig, f"{prefix}_supply.png", "VREF against supply at the coldest and hottest temperature")
+
+    fig, ax = plt.subplots()
+    for c, v in raw["trim"].items():
+        ax.plot(range(len(v)), v[:, 0] * 1e3, marker="o", ms=3, label=c)
+    lo, hi = spec.row("vref_typ").limit
+    ax.axhspan(lo * 1e3, hi * 1e3, color="g", alpha=0.1, label="VREF window")
+    ax.axvline(code, color="k", lw=0.8, ls=":")
+    ax.set_xlabel("trim code"), ax.set_ylabel("VREF (mV)")
+    ax.set_title(f"{kit.name}: trim sweep, {spec.conditions['temp_ref']:g} °C, {vnom:g} V")
+    ax.legend(ncol=3)
+    save(fig, f"{prefix}_trim.png", "Trim sweep, every corner")
+
+    if raw.get("mc"):
+        from .vref.signoff import trim_figures, trim_target
+        tgt = trim_target(spec)
+        fig, ax = plt.subplots()
+        c = next(iter(raw["mc"]))
+        v = raw["mc"][c][:, :, 0]
+        after = np.array([v[s, trim_figures(v[s], code, tgt)["best_code"]] for s in range(len(v))])
+        bins = np.linspace(min(v[:, code].min(), after.min()), max(v[:, code].max(), after.max()), 30) * 1e3
+        ax.hist(v[:, code] * 1e3, bins=bins, alpha=0.6, label=f"code {code} (untrimmed)")
+        ax.hist(after * 1e3, bins=bins, alpha=0.6, label="after trim (best code per sample)")
+        ax.axvline(tgt * 1e3, color="k", lw=0.8, ls=":")
+        ax.set_xlabel("VREF (mV)"), ax.set_ylabel("samples")
+        ax.set_title(f"{kit.name}: Monte Carlo, {c} mismatch, {len(v)} samples, seed {spec.conditions['mc_seed']}")
+        ax.legend()
+        save(fig, f"{prefix}_mc.png", "Monte Carlo before and after trim")
+
+    if raw.get("psrr"):
+        fig, ax = plt.subplots()
+        for c, d in raw["psrr"].items():
+            ax.semilogx(d["freq"], d["psrr_db"], label=c)
+        ax.set_xlabel("frequency (Hz)"), ax.set_ylabel("PSRR (dB)")
+        ax.set_title(f"{kit.name}: supply rejection, {spec.conditions['temp_ref']:g} °C")
+        ax.legend(ncol=3)
+        save(fig, f"{prefix}_psrr.png", "PSRR against frequency")
+    return files
+
+
+def write_vref_datasheet(kit, spec, dz, rows: list[dict], raw: dict, form: str, netlist: Path,
+                         seconds: float) -> Path:
+    from .vref.topology import DEVICES
+    DATASHEETS.mkdir(parents=True, exist_ok=True)
+    img = DATASHEETS / "img"
+    prefix = f"{kit.name}_vref"
+    plots = vref_plots(kit, raw, spec, img, prefix)
+    cond = spec.conditions
+    ok = all(r["pass"] for r in rows)
+    lines = [f"# VREF datasheet: {kit.name}", "",
+             f"Generated by `make run KIT={kit.name}` (`python -m guardref signoff --kit {kit.name} --form {form}`) "
+             f"from `designs/vref/{kit.name}/design.yaml`; the same figures are in "
+             f"`build/{kit.name}/vref/sch/results.json`. Do not edit: regenerate.", "",
+             "The resistorless, opamp-less eight-transistor threshold-difference reference (T1..T8) with a "
+             f"4-bit trim in T7/T8, on {kit.model('nmos')} / {kit.model('pmos')}. Pins: VDD VSS VREF TRIM0..TRIM3 "
+             f"(digital, 0 or VDD); VREF falls as the code rises; code {cond['trim_default_code']} "
+             f"({cond['trim_default_code']:04b}) is the untrimmed default.", "",
+             "## Specification against the schematic", "",
+             f"Bench form `{form}`: process corners {', '.join(raw['corners'])}; supplies "
+             f"{', '.join(f'{v:g}' for v in raw['supplies'])} V; temperatures {cond['temp_min']:g} to "
+             f"{cond['temp_max']:g} °C; fixed-seed Monte Carlo (seed {cond['mc_seed']}, local mismatch) at "
+             f"{', '.join(raw['mc_corners'])}; start-up at {', '.join(raw['startup_corners'])}. "
+             "Each figure is the worst over all of them; *at* names where it occurs. "
+             "Revised limits carry their reasons in `spec/vref.yaml` (hand analysis section 10).", "",
+             spec_md(rows), "",
+             f"Overall: **{'every row passes' if ok else 'FAILS: ' + ', '.join(r['id'] for r in rows if not r['pass'])}**. "
+             f"Benches ran in {seconds:.0f} s.", "",
+             "## Corners", "",
+             f"Corner names are the kit's; what they do is measured ({kit.name}: "
+             + ("`sf` is fast N / slow P, `fs` slow N / fast P, the reverse of the kit's header comment)" if kit.name == "sky130"
+                else "`mos_sf` is slow N / fast P, as named)") + ".", ""]
+    trim = raw["trim"]
+    code = raw["code"]
+    lines += [md_table(["corner", f"VREF code {code} (V)", "VREF code 0 (V)", "VREF code 15 (V)", "range (%)"],
+                       [[c, f"{v[code, 0]:.4f}", f"{v[0, 0]:.4f}", f"{v[-1, 0]:.4f}",
+                         f"{(v[:, 0].max() - v[:, 0].min()) / v[code, 0] * 100:.1f}"] for c, v in trim.items()]), ""]
+    lines += ["## Plots", ""]
+    for title, f in plots.items():
+        lines += [f"**{title}**", "", f"![{title}](img/{f})", ""]
+    lines += ["## Sizes", "",
+              "Unit W and L in µm; *series* units in a stack, *parallel* units at each position.", "",
+              md_table(["device", "role", "unit W", "unit L", "series", "parallel", "W/L at default code"],
+                       [[d.name, d.role, f"{dz.sizes[d.name].w:g}", f"{dz.sizes[d.name].l:g}", dz.sizes[d.name].ns,
+                         dz.sizes[d.name].m,
+                         f"{(dz.wl_at(d.name, code) if d.name in ('T7', 'T8') else dz.sizes[d.name].wl):.4g}"]
+                        for d in DEVICES]), "",
+              md_table(["trim bit", "element", "units added", "effect of a 1"],
+                       [[f"TRIM{b.bit}", f"{b.device} {b.mode}", b.units,
+                         {"T8series": "T8 longer", "T8parallel": "T8 narrower", "T7series": "T7 shorter",
+                          "T7parallel": "T7 wider"}[b.device + b.mode]] for b in dz.bits]), "",
+              f"Trim switches: W/L = {dz.switch[0]:g}/{dz.switch[1]:g} µm. Total gate area "
+              f"{dz.gate_area:.0f} µm² (trim segments and switches included).", ""]
+    path = DATASHEETS / f"{prefix}.md"
+    path.write_text("\n".join(lines))
+    return path

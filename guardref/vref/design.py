@@ -1,0 +1,269 @@
+"""A sized `vref` design with its 4-bit trim, and the subcircuit it is drawn as.
+
+The design lives in designs/vref/<kit>/design.yaml (written by the optimiser, `make accept`):
+
+    devices:                  # unit W, L (um); ns units in series, m units in parallel at each position
+      T1: {w: 1, l: 19.4, ns: 14, m: 1}
+      ...
+    trim:
+      switch: {w: 1, l: 1}    # every trim switch (NMOS beside T7, PMOS beside T8)
+      bits:                   # one entry per trim bit, each on its own element of T7/T8
+        - {bit: 0, device: T8, mode: series, units: 1}
+        - {bit: 1, device: T7, mode: parallel, units: 3}
+        - {bit: 2, device: T8, mode: parallel, units: 40}
+        - {bit: 3, device: T7, mode: series, units: 18}
+
+Why four elements and not four binary segments of one device: in the chain VREF moves with
+ln(K), K = (W/L)8 / (W/L)7 (weak inversion, n Ut per e-fold; hand analysis section 8). Segments of
+one device add their widths or lengths, so two bits on one device add and their steps in ln K
+cannot be binary (4 levels of a + b1 x1 + b2 x2 are never equally spaced in log). Four elements
+(T7 length, T7 width, T8 length, T8 width) multiply, so each bit multiplies K by its own factor
+and ln K is exactly a binary-weighted sum of the bits: steps equal in ln K, monotonic by
+construction.
+
+Sense: every bit, when 1, lowers K and so VREF (T7 longer or wider... see each mode below), so VREF
+falls monotonically as the code rises. Switches are kit transistors driven straight from the TRIM
+pins (0 or VDD): NMOS switches sit at T7's VSS end, PMOS switches at T8's VDD end, where each is
+fully on with its gate at the opposite rail.
+
+  T8 series   : `units` extra series units at the top of every T8 stack, bypassed by a PMOS
+                (gate TRIMk) while the bit is 0; bit 1 makes T8 longer.
+  T8 parallel : an extra group of `units` stacks beside T8, connected by a PMOS (gate TRIMk) while
+                the bit is 0; bit 1 makes T8 narrower.
+  T7 series   : `units` extra series units at the bottom of every T7 stack, bypassed by an NMOS
+                (gate TRIMk) while the bit is 1; bit 1 makes T7 shorter.
+  T7 parallel : an extra group of `units` stacks beside T7, connected by an NMOS (gate TRIMk)
+                while the bit is 1; bit 1 makes T7 wider.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+from .. import GuardrefError
+from ..kits import Kit
+from .topology import BY_NAME, DEVICES, Size
+
+PINS = ("VDD", "VSS", "VREF", "TRIM0", "TRIM1", "TRIM2", "TRIM3")
+N_BITS = 4
+MODES = ("series", "parallel")
+
+
+@dataclass(frozen=True)
+class TrimBit:
+    bit: int
+    device: str     # T7 | T8
+    mode: str       # series | parallel
+    units: int      # series units per stack, or stacks... (see module docstring)
+
+
+@dataclass
+class Design:
+    sizes: dict[str, Size]
+    bits: list[TrimBit]
+    switch: tuple[float, float] = (1.0, 1.0)      # W, L of every trim switch, um
+    note: str = ""
+    meta: dict = field(default_factory=dict)
+
+    # ----------------------------------------------------------------- trim arithmetic
+    def bit_on(self, device: str, mode: str) -> TrimBit | None:
+        for b in self.bits:
+            if b.device == device and b.mode == mode:
+                return b
+        return None
+
+    def wl_at(self, device: str, code: int) -> float:
+        """Effective W/L of T7 or T8 at a trim code (switches ideal)."""
+        sz = self.sizes[device]
+        ns, m = sz.ns, sz.m
+        ser, par = self.bit_on(device, "series"), self.bit_on(device, "parallel")
+        on = lambda b: (code >> b.bit) & 1
+        if device == "T8":
+            if ser and on(ser):
+                ns += ser.units
+            if par and not on(par):
+                m += par.units
+        else:
+            if ser and not on(ser):
+                ns += ser.units
+            if par and on(par):
+                m += par.units
+        return m * sz.w / (ns * sz.l)
+
+    def ln_k(self, code: int) -> float:
+        return math.log(self.wl_at("T8", code) / self.wl_at("T7", code))
+
+    @property
+    def gate_area(self) -> float:
+        """Sum of W x L of every gate drawn, trim segments and switches included (um^2)."""
+        area = 0.0
+        for name, sz in self.sizes.items():
+            area += sz.gate_area
+        for b in self.bits:
+            sz = self.sizes[b.device]
+            other = self.bit_on(b.device, "series" if b.mode == "parallel" else "parallel")
+            if b.mode == "series":
+                groups = sz.m + (other.units if other else 0)
+                area += b.units * groups * sz.w * sz.l
+            else:
+                area += b.units * (sz.ns + (other.units if other else 0)) * sz.w * sz.l
+            # one switch per stack group for series bypass, one for a parallel group
+            n_sw = (2 if other else 1) if b.mode == "series" else 1
+            area += n_sw * self.switch[0] * self.switch[1]
+        return area
+
+    # ----------------------------------------------------------------- files
+    def to_dict(self) -> dict:
+        return {"note": self.note,
+                "devices": {k: {"w": s.w, "l": s.l, "ns": s.ns, "m": s.m} for k, s in self.sizes.items()},
+                "trim": {"switch": {"w": self.switch[0], "l": self.switch[1]},
+                         "bits": [dict(bit=b.bit, device=b.device, mode=b.mode, units=b.units) for b in self.bits]},
+                **({"meta": self.meta} if self.meta else {})}
+
+    def save(self, path: Path, header: str = ""):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        text = yaml.safe_dump(self.to_dict(), sort_keys=False, default_flow_style=None, width=110)
+        path.write_text((header.rstrip() + "\n" if header else "") + text)
+
+
+def _num(x, what):
+    if not isinstance(x, (int, float)) or isinstance(x, bool) or x <= 0:
+        raise GuardrefError(f"design: {what} must be a positive number, not {x!r}")
+    return x
+
+
+def design_from_dict(d: dict, where: str = "design") -> Design:
+    try:
+        devs = d["devices"]
+        sizes = {}
+        for dev in DEVICES:
+            e = devs[dev.name]
+            sizes[dev.name] = Size(float(_num(e["w"], f"{dev.name}.w")), float(_num(e["l"], f"{dev.name}.l")),
+                                   int(_num(e.get("ns", 1), f"{dev.name}.ns")), int(_num(e.get("m", 1), f"{dev.name}.m")))
+        t = d["trim"]
+        bits = [TrimBit(int(b["bit"]), str(b["device"]), str(b["mode"]), int(_num(b["units"], "trim units")))
+                for b in t["bits"]]
+        sw = (float(t["switch"]["w"]), float(t["switch"]["l"]))
+    except (KeyError, TypeError) as e:
+        raise GuardrefError(f"{where}: missing or malformed entry ({e})") from None
+    if sorted(b.bit for b in bits) != list(range(N_BITS)):
+        raise GuardrefError(f"{where}: the trim must have exactly bits 0..{N_BITS - 1}")
+    seen = set()
+    for b in bits:
+        if b.device not in ("T7", "T8") or b.mode not in MODES:
+            raise GuardrefError(f"{where}: trim bit {b.bit} must be on T7 or T8, mode series or parallel")
+        if (b.device, b.mode) in seen:
+            raise GuardrefError(f"{where}: two trim bits on {b.device} {b.mode} (their steps would add, not multiply)")
+        seen.add((b.device, b.mode))
+    return Design(sizes, sorted(bits, key=lambda b: b.bit), sw, d.get("note", ""), d.get("meta", {}))
+
+
+def load_design(path: Path) -> Design:
+    if not path.exists():
+        raise GuardrefError(f"{path} is missing (run `make optimise` and `make accept` for this kit)")
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as e:
+        raise GuardrefError(f"{path.name} is not valid YAML: {e}") from None
+    return design_from_dict(data, str(path))
+
+
+# --------------------------------------------------------------------------- the netlist
+class _Lines:
+    def __init__(self, kit: Kit, sw: tuple[float, float]):
+        self.kit, self.sw, self.out, self.n = kit, sw, [], 0
+
+    def mos(self, name, kind, d, g, s, b, w, l, m):
+        self.out.append(self.kit.instance(name, kind, d, g, s, b, w, l, m))
+
+    def stack(self, base: str, kind: str, top: str, bottom: str, g: str, b: str, sz: Size, ns: int, m: int):
+        """ns units in series from top (drain for NMOS-like order: listed top to bottom), m in parallel."""
+        nodes = [top] + [f"{base.lower()}_s{i}" for i in range(1, ns)] + [bottom]
+        for i in range(ns):
+            name = base if ns == 1 else f"{base}_{i + 1}"
+            # PMOS: source is the upper node; NMOS: drain is the upper node
+            hi, lo = nodes[i], nodes[i + 1]
+            if kind == "pmos":
+                self.mos(name, kind, lo, g, hi, b, sz.w, sz.l, m)
+            else:
+                self.mos(name, kind, hi, g, lo, b, sz.w, sz.l, m)
+        return nodes
+
+
+def _t8(L: _Lines, dz: Design):
+    """T8 from VDD (top) to VREF, gate v4, well at VDD. Groups: main, and the parallel-trim group."""
+    sz = dz.sizes["T8"]
+    ser, par = dz.bit_on("T8", "series"), dz.bit_on("T8", "parallel")
+    groups = [("T8", "VDD", sz.m)]
+    if par:
+        L.mos(f"S{par.bit}", "pmos", "t8p_top", f"TRIM{par.bit}", "VDD", "VDD", *L.sw, 1)
+        groups.append(("T8P", "t8p_top", par.units))
+    for gname, top, m in groups:
+        upper = top
+        if ser:
+            mid = f"{gname.lower()}_ser"
+            L.stack(f"{gname}T", "pmos", top, mid, "v4", "VDD", sz, ser.units, m)
+            # bypass while the bit is 0: PMOS with gate at TRIM, source at the top node
+            L.mos(f"S{ser.bit}{gname[2:]}", "pmos", mid, f"TRIM{ser.bit}", top, "VDD", *L.sw, 1)
+            upper = mid
+        L.stack(gname, "pmos", upper, "VREF", "v4", "VDD", sz, sz.ns, m)
+
+
+def _t7(L: _Lines, dz: Design):
+    """T7 from VREF (top, source) to VSS, gate VSS, its own well at VREF."""
+    sz = dz.sizes["T7"]
+    ser, par = dz.bit_on("T7", "series"), dz.bit_on("T7", "parallel")
+    groups = [("T7", "VSS", sz.m)]
+    if par:
+        L.mos(f"S{par.bit}", "nmos", "t7p_bot", f"TRIM{par.bit}", "VSS", "VSS", *L.sw, 1)
+        groups.append(("T7P", "t7p_bot", par.units))
+    for gname, bottom, m in groups:
+        lower = bottom
+        if ser:
+            mid = f"{gname.lower()}_ser"
+            L.stack(f"{gname}B", "pmos", mid, bottom, "VSS", "VREF", sz, ser.units, m)
+            # bypass while the bit is 1: NMOS with gate at TRIM, source at the bottom node
+            L.mos(f"S{ser.bit}{gname[2:]}", "nmos", mid, f"TRIM{ser.bit}", bottom, "VSS", *L.sw, 1)
+            lower = mid
+        L.stack(gname, "pmos", "VREF", lower, "VSS", "VREF", sz, sz.ns, m)
+
+
+def subckt(kit: Kit, dz: Design, header: str = "", t1_scale: int = 1) -> str:
+    """The `vref` subcircuit. t1_scale multiplies T1's parallel count (the planted fault only)."""
+    L = _Lines(kit, dz.switch)
+    for dev in DEVICES:
+        if dev.name in ("T7", "T8"):
+            continue
+        sz = dz.sizes[dev.name]
+        m = sz.m * (t1_scale if dev.name == "T1" else 1)
+        if dev.kind == "pmos":
+            L.stack(dev.name, "pmos", dev.s, dev.d, dev.g, dev.b, sz, sz.ns, m)
+        else:
+            L.stack(dev.name, "nmos", dev.d, dev.s, dev.g, dev.b, sz, sz.ns, m)
+    _t8(L, dz)
+    _t7(L, dz)
+    out = [f"* vref: eight-transistor threshold-difference reference with 4-bit trim, {kit.name}",
+           "* generated by guardref.vref.design from designs/vref/%s/design.yaml; do not edit" % kit.name,
+           "* pins: VDD VSS VREF TRIM0..TRIM3 (digital, 0 or VDD); VREF falls as the code rises"]
+    if header:
+        out += [f"* {line}" for line in header.splitlines()]
+    for dev in DEVICES:
+        sz = dz.sizes[dev.name]
+        out.append(f"* {dev.name} {dev.kind} W={sz.w:g} L={sz.l:g} ns={sz.ns} m={sz.m}  {dev.role}")
+    for b in dz.bits:
+        out.append(f"* TRIM{b.bit}: {b.device} {b.mode} +{b.units}")
+    out.append(".subckt vref " + " ".join(PINS))
+    out += L.out
+    out.append(".ends vref")
+    return "\n".join(out) + "\n"
+
+
+def with_t1_widened(dz: Design, factor: int = 2) -> Design:
+    """The planted fault of the brief: T1 `factor` times wider (more units in parallel)."""
+    sizes = dict(dz.sizes)
+    s = sizes["T1"]
+    sizes["T1"] = Size(s.w, s.l, s.ns, s.m * factor)
+    return Design(sizes, list(dz.bits), dz.switch, "planted fault: T1 widened", {})

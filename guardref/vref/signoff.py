@@ -1,0 +1,233 @@
+"""Schematic sign-off of `vref`: every bench over the corners, figures held against the spec.
+
+run_benches() builds the decks of one form (short: typical and the kit's two extreme corners,
+a short Monte Carlo at typical; full: every process corner, Monte Carlo at every corner) and runs
+them in parallel. figures() turns the raw curves into one worst-case figure per spec row, with the
+corner (and supply / temperature / code) where it occurs. check() holds them against the limits.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .. import GuardrefError
+from ..kits import Kit
+from ..ngspice import run_many
+from ..spec import Spec
+from . import benches
+from .design import Design, N_BITS
+
+N_CODES = 2 ** N_BITS
+
+
+@dataclass
+class Figure:
+    value: float | None
+    where: str             # corner (and condition) of the worst value
+    detail: dict = field(default_factory=dict)
+
+
+def form_settings(spec: Spec, form: str) -> dict:
+    forms = spec.conditions.get("forms", {})
+    if form not in forms:
+        raise GuardrefError(f"spec/vref.yaml: no bench form '{form}' (have {', '.join(forms)})")
+    return forms[form]
+
+
+def trim_target(spec: Spec) -> float:
+    """The VREF every sample is trimmed to: the centre of the spec's VREF window."""
+    lo, hi = spec.row("vref_typ").limit
+    return 0.5 * (lo + hi)
+
+
+def run_benches(kit: Kit, dut: Path, spec: Spec, form: str = "short", progress: bool = True) -> dict:
+    """Run every bench of a form on netlist `dut` (a `vref` subcircuit); raw results per bench and corner."""
+    f = form_settings(spec, form)
+    cond = spec.conditions
+    code = int(cond["trim_default_code"])
+    corners = kit.corners_for(f["corners"])
+    mc_corners = kit.corners_for(f["mc_corners"])
+    su_corners = kit.corners_for(f["startup_corners"])
+    jobs = []   # (bench, corner, extra, deck)
+    for c in corners:
+        jobs += [("tc", c, None, benches.tc_deck(kit, dut, c, cond, code)),
+                 ("line", c, None, benches.line_deck(kit, dut, c, cond, code)),
+                 ("psrr", c, None, benches.psrr_deck(kit, dut, c, cond, code)),
+                 ("iq", c, None, benches.iq_deck(kit, dut, c, cond, code)),
+                 ("trim", c, None, benches.trim_deck(kit, dut, c, cond))]
+    for c in su_corners:
+        for ramp in cond["startup_ramps"]:
+            for t in (cond["temp_min"], cond["temp_max"]):
+                jobs.append(("startup", c, (ramp, t), benches.startup_deck(kit, dut, c, cond, code, ramp, t)))
+    for c in mc_corners:
+        for i, n in enumerate(benches.mc_chunks(cond, int(f["mc_samples"]))):
+            jobs.append(("mc", c, i, benches.mc_deck(kit, dut, c, cond, n, chunk=i)))
+    # the long decks first, so the pool stays busy to the end
+    order = sorted(range(len(jobs)), key=lambda i: {"mc": 0, "startup": 1}.get(jobs[i][0], 2))
+    results = run_many(kit, [jobs[i][3] for i in order], progress=progress)
+    raw = {"form": form, "corners": corners, "mc_corners": mc_corners, "startup_corners": su_corners,
+           "supplies": benches.supplies(kit, cond), "code": code}
+    raw["seconds"] = {r.label: r.seconds for r in results}
+    for i, res in zip(order, results):
+        bench, c, extra, deck = jobs[i]
+        if bench == "tc":
+            tabs = benches.read_tables(res, deck.outputs)
+            raw.setdefault("tc", {})[c] = {
+                v: dict(temp=tabs[n]["temp-sweep"], vref=tabs[n]["v(vref)"], i_vdd=tabs[n]["i_vdd"])
+                for v, n in zip(raw["supplies"], deck.outputs)}
+        elif bench == "line":
+            tabs = benches.read_tables(res, deck.outputs)
+            raw.setdefault("line", {})[c] = {
+                t: dict(vdd=tabs[n]["v-sweep"], vref=tabs[n]["v(vref)"])
+                for t, n in zip(cond["temp_points"], deck.outputs)}
+        elif bench == "psrr":
+            tab = benches.read_tables(res, deck.outputs)["psrr.txt"]
+            raw.setdefault("psrr", {})[c] = dict(freq=tab["frequency"], psrr_db=tab["psrr_db"])
+        elif bench == "iq":
+            tabs = benches.read_tables(res, deck.outputs)
+            raw.setdefault("iq", {})[c] = {t: dict(vdd=tabs[n]["v-sweep"], i=tabs[n]["i_vdd"])
+                                          for t, n in zip(cond["temp_points"], deck.outputs)}
+        elif bench == "trim":
+            raw.setdefault("trim", {})[c] = benches.read_codes(res)[0]
+        elif bench == "startup":
+            tab = benches.read_tables(res, deck.outputs)["startup.txt"]
+            raw.setdefault("startup", {}).setdefault(c, {})[extra] = dict(
+                time=tab["time"], vdd=tab["v(vdd)"], vref=tab["v(vref)"])
+        elif bench == "mc":
+            raw.setdefault("mc_chunks", {}).setdefault(c, {})[extra] = benches.read_codes(res)
+    # the chunks of each corner's Monte Carlo, in seed order
+    raw["mc"] = {c: np.concatenate([ch[i] for i in sorted(ch)]) for c, ch in raw.pop("mc_chunks", {}).items()}
+    return raw
+
+
+# ---------------------------------------------------------------------------- figures
+def _worst(items, key=max):
+    """items: (value, where, detail); the worst by key, None values count as worst."""
+    items = list(items)
+    bad = [x for x in items if x[0] is None or (isinstance(x[0], float) and math.isnan(x[0]))]
+    if bad:
+        return Figure(None, bad[0][1], bad[0][2])
+    v = key(items, key=lambda x: x[0])
+    return Figure(float(v[0]), v[1], v[2])
+
+
+def startup_time(time, vdd, vref, vdd_final, band) -> float | None:
+    """From VDD crossing 90 % of its final value to VREF staying within `band` of its final value."""
+    t90 = time[np.argmax(vdd >= 0.9 * vdd_final)]
+    tail = vref[time >= time[-1] - 0.05 * (time[-1] - t90)]      # the last 5 % of the window after t90
+    final = float(np.median(tail))
+    if np.ptp(tail) > band * abs(final):
+        return None                                              # still moving at the end: not started
+    outside = np.abs(vref - final) > band * abs(final)
+    idx = np.nonzero(outside)[0]
+    t_in = time[idx[-1] + 1] if len(idx) else time[0]
+    return max(0.0, float(t_in - t90))
+
+
+def trim_figures(vref_codes: np.ndarray, default: int, target: float) -> dict:
+    """Range, largest step, non-monotonic steps (against the overall direction), best code, error."""
+    v = np.asarray(vref_codes, float)
+    steps = np.diff(v) / v[default] * 100
+    direction = np.sign(v[-1] - v[0]) or 1.0
+    best = int(np.argmin(np.abs(v - target)))
+    return dict(range_pct=float((v.max() - v.min()) / v[default] * 100),
+                step_max_pct=float(np.abs(steps).max()),
+                nonmonotonic=int(np.sum(np.sign(steps) != direction)),
+                best_code=best, error_pct=float(abs(v[best] - target) / target * 100))
+
+
+def figures(raw: dict, spec: Spec, dz: Design, kit: Kit) -> dict[str, Figure]:
+    cond = spec.conditions
+    code = raw["code"]
+    target = trim_target(spec)
+    vnom = kit.vdd_nominal
+    out: dict[str, Figure] = {}
+    span = cond["temp_max"] - cond["temp_min"]
+    t_norm = 0.5 * (cond["temp_min"] + cond["temp_max"])
+    tc_items = []
+    for c, per_v in raw["tc"].items():
+        for v, d in per_v.items():
+            vr = d["vref"]
+            mid = float(np.interp(t_norm, d["temp"], vr))
+            tc_items.append(((vr.max() - vr.min()) / mid / span * 1e6, f"{c}, {v:g} V", {}))
+    out["tc"] = _worst(tc_items)
+    line_items, iq_items, psrr_items = [], [], []
+    for c, per_t in raw["line"].items():
+        for t, d in per_t.items():
+            vr, vd = d["vref"], d["vdd"]
+            mid = float(np.interp(vnom, vd, vr))
+            line_items.append((abs(vr[-1] - vr[0]) / (vd[-1] - vd[0]) / mid * 100, f"{c}, {t:g} C", {}))
+    out["line_reg"] = _worst(line_items)
+    for c, d in raw["psrr"].items():
+        psrr_items.append((float(d["psrr_db"][0]), f"{c}, {cond['temp_ref']:g} C, {d['freq'][0]:g} Hz", {}))
+    out["psrr_dc"] = _worst(psrr_items, key=min)
+    for c, per_t in raw["iq"].items():
+        for t, d in per_t.items():
+            j = int(np.argmax(d["i"]))
+            iq_items.append((float(d["i"][j]) * 1e6, f"{c}, {t:g} C, {d['vdd'][j]:.3g} V", {}))
+    out["iq"] = _worst(iq_items)
+    out["trim_bits"] = Figure(float(len(dz.bits)), "netlist", {})
+    out["area"] = Figure(dz.gate_area * 1e-6, "sum of W x L (schematic)", {})
+    tt = raw["trim"].get(kit.typical)
+    out["vref_typ"] = Figure(float(tt[code, 0]) if tt is not None else None,
+                             f"{kit.typical}, {cond['temp_ref']:g} C, {vnom:g} V, code {code}", {})
+    # trim: every corner's sweep, and every Monte Carlo sample's
+    tf = {c: trim_figures(v[:, 0], code, target) for c, v in raw["trim"].items()}
+    out["trim_range"] = _worst(((f["range_pct"], c, {}) for c, f in tf.items()), key=min)
+    out["trim_step_max"] = _worst(((f["step_max_pct"], c, {}) for c, f in tf.items()))
+    out["trim_nonmonotonic"] = _worst(((float(f["nonmonotonic"]), c, {}) for c, f in tf.items()))
+    trimmed = [(f["error_pct"], f"{c} (code {f['best_code']})", {}) for c, f in tf.items()]
+    mc_items, mc_trim_items = [], []
+    for c, arr in raw["mc"].items():
+        v = arr[:, :, 0]
+        default = v[:, code]
+        mc_items.append((3 * default.std(ddof=1) / default.mean() * 100, f"{c}_mismatch, {len(v)} samples", {}))
+        errs, after = [], []
+        for s in range(len(v)):
+            f = trim_figures(v[s], code, target)
+            errs.append(f["error_pct"])
+            after.append(v[s, f["best_code"]])
+        after = np.array(after)
+        mc_trim_items.append((3 * after.std(ddof=1) / after.mean() * 100, f"{c}_mismatch, {len(v)} samples", {}))
+        k = int(np.argmax(errs))
+        trimmed.append((errs[k], f"{c}_mismatch sample {k}", {}))
+        # every sample's trim must reach and be monotonic too
+        worst_range = min(trim_figures(v[s], code, target)["range_pct"] for s in range(len(v)))
+        worst_nonmono = max(trim_figures(v[s], code, target)["nonmonotonic"] for s in range(len(v)))
+        worst_step = max(trim_figures(v[s], code, target)["step_max_pct"] for s in range(len(v)))
+        out.setdefault("_mc_trim", []).append((c, worst_range, worst_step, worst_nonmono))
+    out["vref_trimmed"] = _worst(trimmed)
+    out["mc_3sigma"] = _worst(mc_items)
+    out["mc_3sigma_trimmed"] = _worst(mc_trim_items)
+    su_items = []
+    for c, per in raw["startup"].items():
+        for (ramp, t), d in per.items():
+            ts = startup_time(d["time"], d["vdd"], d["vref"], vnom, cond["startup_band"])
+            su_items.append((None if ts is None else ts * 1e6, f"{c}, {t:g} C, ramp {ramp * 1e6:g} us", {}))
+    out["startup"] = _worst(su_items)
+    # Monte Carlo samples also bound the trim rows (a sample whose trim cannot reach is a failure)
+    for c, rng, step, nonmono in out.pop("_mc_trim", []):
+        where = f"{c}_mismatch, worst sample"
+        if rng < out["trim_range"].value:
+            out["trim_range"] = Figure(rng, where, {})
+        if step > out["trim_step_max"].value:
+            out["trim_step_max"] = Figure(step, where, {})
+        if nonmono > out["trim_nonmonotonic"].value:
+            out["trim_nonmonotonic"] = Figure(float(nonmono), where, {})
+    return out
+
+
+def check(fig: dict[str, Figure], spec: Spec) -> list[dict]:
+    """One row per spec row: name, limits, worst measured value, where, pass. A row with no
+    measurement fails."""
+    rows = []
+    for r in spec.rows:
+        f = fig.get(r.id)
+        val = None if f is None else f.value
+        rows.append(dict(id=r.id, name=r.name, unit=r.unit, kind=r.kind, limit=r.limit, brief=r.brief,
+                         measured=val, corner=(f.where if f else "not measured"), revised=r.revised,
+                         **{"pass": bool(val is not None and r.holds(val))}))
+    return rows

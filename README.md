@@ -1,7 +1,7 @@
 # guardref-tile
 
 ```sh
-make run      # the main job for the default kit (sky130): set up, extract, size, simulate, check, report
+make run      # the main job for the default kit (sky130): set up, extract, size, optimise, sign off, datasheet
 make test     # the CI check (pytest): unit tests and both kits' benches; .ci/run calls it
 ```
 
@@ -19,24 +19,31 @@ reference (T1..T8, T1 in triode, T7/T8 giving VREF = k1·VTHN − k2·VTHP) of
 
 | path | what |
 |---|---|
-| `spec/vref.yaml` | the specification: every row of the brief's table per kit (brief's figure, limit in force, reason for a revision) and the rows added at milestone 1 |
+| `spec/vref.yaml` | the specification: every row of the brief's table per kit (brief's figure, limit in force, reason for a revision), the rows added at milestone 1, and every bench condition (temperatures, supplies, seed, short/full forms) |
 | `docs/vref_hand_analysis.md` | reconstruction of the circuit, derivation, headroom and zero-TC analysis per kit, the reasons for each revision |
-| `docs/reports/` | generated: device parameters per kit, hand analysis against simulation |
+| `docs/datasheets/` | generated: `<kit>_vref.md` with the spec table (brief, limit, measured worst, where, pass) and small PNG plots |
+| `docs/reports/` | generated: device parameters per kit, hand analysis against simulation, optimiser runs; the milestone-1 feasibility reports (their code retired with the 3-pin designs, reproducible at commit 81f6fed) |
 | `kits/<kit>.yaml` | what the project reads from each kit: model library, corners, mismatch switch, devices, unit transistors, limits |
 | `guardref/` | Python: kits, batch ngspice, device extraction, spec, flows |
 | `guardref/vref/` | the VREF block: topology, hand model and closed forms, sizing, benches |
-| `benches/vref/` | ngspice control scripts (templates filled from the spec) |
-| `designs/vref/` | sizing choices; the sized netlists once accepted (`make accept`) |
+| `benches/vref/` | ngspice control scripts, one per measured quantity (`vref_tb-tc`, `-line`, `-psrr`, `-iq`, `-trim`, `-startup`, `-mc`, and `-trimgrid` for the optimiser), templates filled from the spec |
+| `designs/vref/<kit>/design.yaml` | the committed sized design with its 4-bit trim (`make accept`); `vref.spice` beside it is generated from it (pins `VDD VSS VREF TRIM0..TRIM3`) |
+| `designs/vref/search.yaml` | the optimiser's search space and start point per kit |
 | `tests/` | pytest: `cases/` holds inputs the project writes, `fixtures/` files taken from elsewhere |
 | `build/` | everything generated (git-ignored) |
 
 ## Status
 
-Milestone 1 (issue 2): hand analysis, specification, sizing equations and the confirmation
-benches at tt/27 °C on both kits (`make confirm`, `make feasibility`). The milestone-1 designs are
-starting points: they do not yet meet every row of `spec/vref.yaml` over the corners
-(`docs/reports/<kit>_vref_feasibility.md` says where they stand). The schematic sign-off over corners and Monte Carlo, the trim,
-the optimiser and the datasheets are the next issue; layout, the pump and the tile follow.
+Issue 3 (schematic sign-off) is **in progress**: the 4-bit trim, every bench (short and full
+forms), the corner and Monte Carlo sign-off, `results.json`, the generated datasheets, the Optuna
+optimiser with its random-search baseline and the planted-fault check are in place and run in CI.
+The committed designs do **not yet meet every row** of `spec/vref.yaml`: the rows still open are
+listed, with their measured values, in `tests/cases/vref_open_rows.yaml` and marked FAIL in
+`docs/datasheets/<kit>_vref.md`. CI holds every other row, and fails if a listed row starts to pass
+(so the list cannot go stale) or any other row fails. Layout, the pump and the tile follow.
+
+Useful targets: `make optimise KIT=…` (resumable Optuna study in `build/<kit>/vref/optimise/`),
+`make accept KIT=…`, `make signoff KIT=… FORM=short|full`, `make confirm KIT=…`.
 
 ## Dependencies
 

@@ -33,3 +33,26 @@ shared recipes in `shared/notes/toolchain.md`.
 - **Corner names**: SKY130 `sf` measures fast N / slow P (VTN 0.497 V, VTP 1.006 V at 27 °C for
   the 2/2 µm PMOS and 1/8 µm NMOS units); SG13G2 `mos_sf` is slow N / fast P, as named.
   Threshold slopes vary less than 1 % across corners on both kits.
+
+## Learned at the schematic sign-off (issue 3)
+- **Nanoampere chains and `op`**: without a starting guess every operating point of `vref` went
+  through dynamic gmin stepping (≈5000 iterations, ≈0.7 s on SKY130); a `.nodeset` on V2, V3, V4,
+  VREF (fractions of VDD, `kits/<kit>.yaml: nodeset`) brings it to ≈45 iterations. Benches only.
+- **Sweeping a digital code**: a DC sweep of a bench source `VCODE 0..15` with B-sources
+  `V(VDD)*(floor(V(code)/2^k) - 2 floor(V(code)/2^(k+1)))` on the TRIM pins reads all 16 codes in
+  one analysis, each starting from the previous solution (≈3× faster than 16 `alter` + `op`), and
+  keeps a Monte Carlo sample's mismatch across the codes (16 instances in one deck would not).
+- **Monte Carlo loop**: `setseed`, then per sample `mc_source; option temp=…; dc …; wrdata …;
+  destroy all` with `set appendwrite`; `mc_source` costs ≈0.2 s on SKY130, the model load ≈5 s
+  once. `set fn = name_$&s.txt; wrdata $fn …` names a file per loop index where that is needed.
+- **`alter` and `reset`**: `reset` undoes `alter`/`alterparam`; drive bench sources that must
+  follow the supply from `V(VDD)` instead of a parameter.
+- **ngspice `dc temp`** sweeps temperature directly (`dc temp -20 80 5`).
+- **Transient of a slow chain**: a `tmax` tied to a 1 µs ramp over a 500 µs window made each
+  start-up deck take 200 s; `tmax = window/500` with the PWL corners as breakpoints takes seconds.
+- **Deck cost on SKY130 is the model load (≈5 s)**: the optimiser puts all its (temperature,
+  supply) points of one corner into one deck (`vref_tb-trimgrid.sp`); every series unit is one more
+  instance and long stacks (≥50 units) make a trim sweep take minutes.
+- **SKY130 PMOS current per square at VSG = 0.6 V** (sf, −20 °C, pA): W/L 0.42/1 12.4, 1/0.5 2.9,
+  1/1 1.8, 1/2 2.6, 1/7.4 7.4, 2/1 0.8, 5/2 0.44 — narrow devices carry up to 30× more: the
+  narrow-width threshold shift dominates, so T7 and T8 must share one unit width.

@@ -266,7 +266,8 @@ from the square law the cancellation is built on.
 
 ## 7. Feasibility: how close each kit gets
 
-`make feasibility KIT=<kit>` writes the evidence behind the revisions:
+`make feasibility KIT=<kit>` wrote the evidence behind the revisions (that flow was retired with the
+3-pin milestone designs at issue 3; the reports stay, reproducible at commit 81f6fed):
 
 * **SKY130.** A design found by an ngspice-in-the-loop search of the ratio space before the
   unit-built sizing (ratios a1 = 67.4, r = 1.314, ρ = 27.2; long devices 1 µm wide, stacked at
@@ -351,3 +352,30 @@ limit now in force (revised rows carry their reason there, in full):
 On SG13G2 the revised rows describe what the chain is on that process: a threshold monitor
 with a strong negative TC, not a reference. The brief's figures stay printed beside every row in
 every report.
+
+## 11. The 4-bit trim and what the sign-off learned (issue 3)
+
+**Trim structure.** VREF moves with ln K, K = (W/L)8/(W/L)7 (weak inversion: n·Ut per e-fold;
+strong inversion: through ρ = √K). Segments of *one* device add their widths or lengths, so two
+bits on one device cannot give binary steps in ln K: the four levels a, a + x1, a + x2, a + x1 + x2
+are never equally spaced in log (a + x1 = aq, a + x2 = aq² forces a + x1 + x2 = a(q + q² − 1) <
+aq³ for q > 1). Four *elements* multiply: T8 length (LSB: one more series unit, step
+ln((ns8+1)/ns8)), T8 width, T7 length and T7 width (factors e^{2δ}, e^{4δ}, e^{8δ}), so ln K is an
+exact binary-weighted sum of the bits and VREF is monotonic in the code by construction; only the
+slope dVREF/dln K varies along the range (steps grow where T7 approaches moderate inversion).
+Every bit at 1 lowers K, so VREF falls as the code rises; the switches are kit transistors driven
+from the TRIM pins (NMOS at T7's VSS end, PMOS at T8's VDD end, each fully on with its gate at the
+opposite rail). The MSB element is T7's width: with the default at 1000 it would be on, making T7
+ten times wider at the default and T8 ten times larger for the same K, so the untrimmed default is
+0111 (code 7), the other mid code; `spec/vref.yaml: trim_default_code` says so.
+
+**What the simulations showed (SKY130).** (i) T8's VSG equals V3 ≈ 0.6 V against |VTP| of 1.0 to
+1.15 V: at sf and −20 °C branch 4 carries picoamperes, where switch and junction leakage compete
+(the first trim attempts were non-monotonic there). (ii) The PMOS current per square at that bias
+depends on geometry by 30× (narrow-width threshold shift, docs/toolchain_notes.md): T7 and T8 must
+share a unit width, or VT7 − VT8 enters VREF with its own corner and temperature dependence. (iii)
+At sf, 80 °C, T3 leaves saturation (V3 ≈ 0.52 V < V2 − VTN ≈ 0.54 V), and V3 collapses: the TC at
+sf is that of a failing branch, not of the threshold difference. The optimiser's knobs k_a1 and
+k_r (designs/vref/search.yaml) move V2 and V3 for this; the trade is with line regulation.
+(iv) Cost: a SKY130 deck costs ≈5 s of model loading, so the optimiser reads every corner's five
+(temperature, supply) points and all 16 codes in one deck.
