@@ -38,7 +38,7 @@ extract: venv tools ## device parameters of KIT over corners and temperature (bu
 size: venv tools ## square-law start + model refinement -> build/KIT/vref/sizing/vref.spice
 	$(PY) -m guardref size --kit $(KIT)
 
-optimise: venv tools ## Optuna + random baseline over the corners -> build/KIT/vref/optimise, docs/reports
+optimise: venv tools ## Optuna + random baseline (long: ~1 h on 8 cores) -> build/KIT/vref/optimise, docs/reports
 	$(PY) -m guardref optimise --kit $(KIT)
 
 accept: venv tools ## make the optimiser's best design the committed one (designs/vref/KIT/design.yaml)
@@ -50,10 +50,9 @@ signoff: venv tools ## every bench, full form, on the committed design -> result
 confirm: venv tools ## tt/27 C benches of the committed design against the hand analysis
 	$(PY) -m guardref confirm --kit $(KIT)
 
-run: venv tools ## the main job for KIT: extract, size, optimise, sign off (full form), datasheet
+run: venv tools ## the main job for KIT: extract, hand sizing, confirm, sign-off (full form), datasheet
 	$(PY) -m guardref extract --kit $(KIT)
 	$(PY) -m guardref size --kit $(KIT)
-	$(PY) -m guardref optimise --kit $(KIT)
 	$(PY) -m guardref confirm --kit $(KIT)
 	$(PY) -m guardref signoff --kit $(KIT) --form full
 

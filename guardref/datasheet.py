@@ -47,14 +47,14 @@ def write_results(kit: str, block: str, view: str, rows: list[dict], extra: dict
 
 def table_text(rows: list[dict]) -> str:
     """Plain-text table for the terminal: brief's figure beside the limit in force and the measured."""
-    head = f"{'row':<20} {'brief':>10} {'limit':>16} {'measured':>12}  {'unit':<7} {'where':<34} result"
+    head = f"{'row':<20} {'brief':>10} {'limit':>16} {'measured':>12}  {'unit':<7} {'where':<60} result"
     lines = [head, "-" * len(head)]
     sym = {"max": "<= ", "min": ">= ", "equal": "= ", "range": ""}
     for r in rows:
         b = "—" if r["brief"] is None else sym[r["kind"]] + fmt(r["brief"])
         lim = sym[r["kind"]] + fmt(r["limit"])
         lines.append(f"{r['id']:<20} {b:>10} {lim:>16} {fmt(r['measured']):>12}  {r['unit']:<7} "
-                     f"{r['corner'][:34]:<34} {'pass' if r['pass'] else 'FAIL'}")
+                     f"{r['corner'][:60]:<60} {'pass' if r['pass'] else 'FAIL'}")
     return "\n".join(lines)
 
 

@@ -5,6 +5,7 @@
 XV VDD 0 VREF {trim_pins} vref
 {trim_sources}
 {nodeset}
+{options}
 VDD VDD 0 {vdd}
 .control
 set wr_singlescale

@@ -5,6 +5,7 @@
 XV VDD 0 VREF {trim_pins} vref
 VDD VDD 0 pwl(0 0 {ramp} {vdd})
 {trim_sources}
+{options}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -7,6 +7,7 @@ XV VDD 0 VREF {trim_pins} vref
 VDD VDD 0 {vdd}
 {trim_sources}
 {nodeset}
+{options}
 .control
 set wr_singlescale
 {point_loop}

@@ -42,6 +42,7 @@ def _fill(name: str, kit: Kit, corner: str, dut: Path, code: int | None, **kw) -
         pins, sources = code_pins(code), ""
     return _template(name).format(kit=kit.name, corner=corner, lib=kit.lib_line(corner), dut=dut,
                                   trim_pins=pins, trim_sources=sources, nodeset=nodeset(kit, vdd),
+                                  options=kit.data.get("bench_options", ""),
                                   last_code=N_CODES - 1, **kw)
 
 

@@ -59,9 +59,13 @@ def build(kit: Kit, space: dict, p: dict, default_code: int) -> Design:
         base[name] = _stretch(base[name], k, lmax)
     ns8, m8, ns7, m7 = int(p["ns8"]), int(p["m8"]), int(p["ns7"]), int(p["m7"])
     delta = math.log((ns8 + 1) / ns8)                 # the LSB: one more series unit in T8
-    mp8 = max(1, round(m8 * (math.exp(2 * delta) - 1)))
-    n7 = max(1, round(ns7 * (math.exp(4 * delta) - 1)))
-    p7 = max(1, round(m7 * (math.exp(8 * delta) - 1)))
+    # c1..c3 (refinement knobs, 1 by default) stretch each element's step away from exact binary
+    # weights: a series stack of units is not quite a longer device, so T7's length element lands
+    # short of its e^(4 delta) and the steps beside it are uneven
+    c = [float(p.get(f"c{i}", 1.0)) for i in (1, 2, 3)]
+    mp8 = max(1, round(m8 * (math.exp(2 * delta * c[0]) - 1)))
+    n7 = max(1, round(ns7 * (math.exp(4 * delta * c[1]) - 1)))
+    p7 = max(1, round(m7 * (math.exp(8 * delta * c[2]) - 1)))
     base["T7"] = Size(float(p["t7_w"]), float(p["t7_l"]), ns7, m7)
     base["T8"] = Size(float(p["t8_w"]), float(p["t8_l"]), ns8, m8)
     bits = [TrimBit(0, "T8", "series", 1), TrimBit(1, "T8", "parallel", mp8),
@@ -144,8 +148,8 @@ def cost(q: Quick) -> float:
     return q.area_um2 + PENALTY * q.violation
 
 
-def _suggest(trial, space: dict) -> dict:
-    k = space["knobs"]
+def _suggest(trial, space: dict, knobs: str = "knobs") -> dict:
+    k = space[knobs]
     out = {}
     for name, rng in k.items():
         if isinstance(rng, dict):                        # {choices: [...]}
@@ -158,26 +162,27 @@ def _suggest(trial, space: dict) -> dict:
 
 
 def run_study(kit: Kit, spec: Spec, trials: int | None = None, sampler: str = "tpe",
-              seed: int = 7, folder: Path | None = None) -> dict:
+              seed: int = 7, folder: Path | None = None, start: dict | None = None,
+              knobs: str = "knobs", space: dict | None = None) -> dict:
     """Run (or resume) the study; returns the best trial's knobs, figures and history."""
     import optuna
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    space = search_space(kit)
+    space = space or search_space(kit)
     trials = int(trials or space["trials"])
     code = int(spec.conditions["trim_default_code"])
     folder = folder or BUILD / kit.name / "vref" / "optimise"
     folder.mkdir(parents=True, exist_ok=True)
     storage = f"sqlite:///{folder / 'study.db'}"
     samp = (optuna.samplers.TPESampler(seed=seed, multivariate=True, n_startup_trials=10)
-            if sampler == "tpe" else optuna.samplers.RandomSampler(seed=seed))
+            if sampler != "random" else optuna.samplers.RandomSampler(seed=seed))
     study = optuna.create_study(study_name=f"vref_{kit.name}_{sampler}", storage=storage, sampler=samp,
                                 direction="minimize", load_if_exists=True)
-    if sampler == "tpe" and len(study.trials) == 0:
-        study.enqueue_trial(space["start"])          # the sizing equations' design comes first
+    if sampler != "random" and len(study.trials) == 0:
+        study.enqueue_trial(start or space["start"])  # the sizing equations' design (or phase 1's best) first
     t0 = time.monotonic()
 
     def objective(trial):
-        p = _suggest(trial, space)
+        p = _suggest(trial, space, knobs)
         dz = build(kit, space, p, code)
         try:
             q = quick_figures(kit, spec, dz, folder / "trial")
@@ -199,11 +204,12 @@ def run_study(kit: Kit, spec: Spec, trials: int | None = None, sampler: str = "t
     remaining = trials - len([t for t in study.trials if t.state.is_finished()])
     if remaining > 0:
         study.optimize(objective, n_trials=remaining, callbacks=[progress])
-    return summary(study)
+    return summary(study, trials)
 
 
-def summary(study) -> dict:
-    done = [t for t in study.trials if t.value is not None]
+def summary(study, budget: int) -> dict:
+    """The first `budget` finished evaluations (a resumed study may hold more)."""
+    done = sorted([t for t in study.trials if t.value is not None], key=lambda t: t.number)[:budget]
     feasible = [t for t in done if t.user_attrs.get("violation", 1) == 0]
     best = min(feasible or done, key=lambda t: t.value)
     running, hist = math.inf, []
@@ -216,3 +222,28 @@ def summary(study) -> dict:
                 best_figures=best.user_attrs.get("figures"), best_area_um2=best.user_attrs.get("area_um2"),
                 feasible=bool(feasible), n_trials=len(done), n_feasible=len(feasible),
                 first_feasible=first_feasible, evaluations_to_best=reach, history=hist)
+
+
+def refine_space(space: dict, best: dict) -> dict:
+    """Phase 2 around phase 1's best: unit choices fixed, numbers within a band around it, and the
+    three trim-factor corrections c1..c3 free (designs/vref/search.yaml `refine`)."""
+    r = space.get("refine", {})
+    band, int_band = float(r.get("band", 0.25)), float(r.get("int_band", 0.5))
+    knobs = {}
+    for name, rng in space["knobs"].items():
+        v = best[name]
+        if isinstance(rng, dict):
+            knobs[name] = {"choices": [v]}
+        elif all(isinstance(x, int) for x in rng):
+            knobs[name] = [max(rng[0], int(math.floor(v * (1 - int_band)))), max(int(math.ceil(v * (1 + int_band))), v + 1)]
+        else:
+            knobs[name] = [max(rng[0] * 0.8, v * (1 - band)), min(rng[1] * 1.2, v * (1 + band))]
+    for name in ("c1", "c2", "c3"):
+        knobs[name] = list(r.get("c", [0.6, 1.6]))
+    return dict(space, refine_knobs=knobs)
+
+
+def run_refine(kit: Kit, spec: Spec, best: dict, trials: int, folder: Path | None = None) -> dict:
+    space = refine_space(search_space(kit), best)
+    start = dict(best, c1=1.0, c2=1.0, c3=1.0)
+    return run_study(kit, spec, trials, "refine", folder=folder, start=start, knobs="refine_knobs", space=space)

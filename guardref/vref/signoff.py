@@ -206,7 +206,9 @@ def figures(raw: dict, spec: Spec, dz: Design, kit: Kit) -> dict[str, Figure]:
     for c, per in raw["startup"].items():
         for (ramp, t), d in per.items():
             ts = startup_time(d["time"], d["vdd"], d["vref"], vnom, cond["startup_band"])
-            su_items.append((None if ts is None else ts * 1e6, f"{c}, {t:g} C, ramp {ramp * 1e6:g} us", {}))
+            where = f"{c}, {t:g} C, ramp {ramp * 1e6:g} us"
+            su_items.append((None, "VREF did not settle within the window: " + where, {}) if ts is None
+                            else (ts * 1e6, where, {}))
     out["startup"] = _worst(su_items)
     # Monte Carlo samples also bound the trim rows (a sample whose trim cannot reach is a failure)
     for c, rng, step, nonmono in out.pop("_mc_trim", []):
