@@ -28,7 +28,9 @@ def test_committed_netlist_is_generated_from_the_design(kit, need_kit):
 
 
 @pytest.mark.parametrize("kit", KITS)
-def test_every_spec_row_holds_at_typical_extremes_and_monte_carlo(kit, need_kit):
+def test_spec_rows_at_typical_extremes_and_monte_carlo(kit, need_kit):
+    """Every row measured; each holds, except the rows listed open in tests/cases/vref_open_rows.yaml
+    (which must still fail: a listed row that passes fails this test too)."""
     out = signoff_flow(kit, "short")
     rows = out["rows"]
     spec = load_spec("vref", kit)

@@ -34,13 +34,30 @@ reference (T1..T8, T1 in triode, T7/T8 giving VREF = k1·VTHN − k2·VTHP) of
 
 ## Status
 
-Issue 3 (schematic sign-off) is **in progress**: the 4-bit trim, every bench (short and full
-forms), the corner and Monte Carlo sign-off, `results.json`, the generated datasheets, the Optuna
-optimiser with its random-search baseline and the planted-fault check are in place and run in CI.
-The committed designs do **not yet meet every row** of `spec/vref.yaml`: the rows still open are
-listed, with their measured values, in `tests/cases/vref_open_rows.yaml` and marked FAIL in
-`docs/datasheets/<kit>_vref.md`. CI holds every other row, and fails if a listed row starts to pass
-(so the list cannot go stale) or any other row fails. Layout, the pump and the tile follow.
+Issue 3 (schematic sign-off) is **in progress**. In place and run by CI on both kits: the 4-bit
+trim in T7/T8 (pins `VDD VSS VREF TRIM0..TRIM3`, default code 0111), one bench per quantity with a
+short and a full form, the spec check at typical and the kit's two extreme corners plus a
+fixed-seed Monte Carlo, `build/<kit>/vref/sch/results.json`, the generated datasheets
+(`docs/datasheets/<kit>_vref.md`, full form), the Optuna optimiser with its random-search baseline
+(`docs/reports/<kit>_vref_optimiser.md`), and the brief's planted fault (T1 twice as wide: VREF
+0.962 V on SKY130, 0.512 V on SG13G2 at tt, both outside their windows, caught).
+
+The committed designs do **not yet meet every row** of `spec/vref.yaml`. Short form, worst case:
+
+| row | SKY130 (limit) | SG13G2 (limit) |
+|---|---|---|
+| TC | 421 ppm/°C at fs (200) | 3066 ppm/°C at mos_ff (3000) |
+| line regulation | 8.99 %/V (3.5) | 38.2 %/V (30) |
+| DC PSRR | 25.3 dB (28) | 14.8 dB (15) |
+| largest trim step | 3.73 % (2.2) | 5.27 % (2.8) |
+| trim range | 24.8 % (22) passes | 26.5 % (28) |
+| VREF error after trim | 1.60 % (1.5) | 0.47 % passes |
+| start-up | not settled after 500 µs at tt, −20 °C, 1 µs ramp (100 µs) | 84 µs passes |
+| Monte Carlo 3σ before / after trim | 3.11 % (3) / 2.60 % (1.5) | 0.37 % / 0.37 % pass |
+
+These rows are listed with their reasons in `tests/cases/vref_open_rows.yaml`; CI holds every other
+row and fails if a listed row starts to pass (so the list cannot go stale) or any other row fails.
+Layout, the pump and the tile follow.
 
 Useful targets: `make optimise KIT=…` (resumable Optuna study in `build/<kit>/vref/optimise/`),
 `make accept KIT=…`, `make signoff KIT=… FORM=short|full`, `make confirm KIT=…`.
