@@ -75,3 +75,38 @@ def test_startup_time_reads_the_settling_point():
     # VDD at 90 % at 90 us; 1 % of final after ln(100) time constants past 100 us
     assert ts == pytest.approx(1e-4 + 2e-5 * math.log(100) - 0.9e-4, rel=0.02)
     assert startup_time(t, vdd, 0.85 + 0.1 * np.sin(t * 3e4), 1.8, 0.01) is None   # never settles
+
+
+def test_figures_reduce_known_curves_to_the_right_worst_values():
+    """figures() on synthetic bench curves whose figures are known by hand (no simulator)."""
+    from guardref.spec import load_spec
+    from guardref.vref import signoff
+    spec = load_spec("vref", "sky130")
+
+    class K:                                           # what figures() asks of a kit
+        name, typical, vdd_nominal = "sky130", "tt", 1.8
+    temps = np.arange(-20, 81, 5.0)
+    codes = np.linspace(0.95, 0.75, 16)
+    vdd = np.linspace(1.62, 1.98, 5)
+    raw = dict(code=7, corners=["tt"], supplies=[1.62, 1.8, 1.98],
+               tc={"tt": {v: dict(temp=temps, vref=0.85 + 1e-5 * temps, i_vdd=0 * temps) for v in (1.62, 1.8, 1.98)}},
+               line={"tt": {t: dict(vdd=vdd, vref=0.85 + 0.01 * np.linspace(-1, 1, 5)) for t in spec.conditions["temp_points"]}},
+               psrr={"tt": dict(freq=np.array([1.0, 10.0]), psrr_db=np.array([35.0, 30.0]))},
+               iq={"tt": {t: dict(vdd=np.array([1.62, 1.8, 1.98]), i=np.array([1e-6, 2e-6, 3e-6]))
+                          for t in spec.conditions["temp_points"]}},
+               trim={"tt": np.stack([codes, 0 * codes], 1)},
+               startup={"tt": {(1e-6, -20): dict(time=np.linspace(0, 1e-3, 100), vdd=np.full(100, 1.8),
+                                                 vref=np.full(100, 0.85))}},
+               mc={"tt": np.stack([np.tile(codes, (20, 1)) + np.linspace(-0.003, 0.003, 20)[:, None],
+                                   np.zeros((20, 16))], 2)})
+    f = signoff.figures(raw, spec, load_design(CASES / "design_good.yaml"), K())
+    assert f["tc"].value == pytest.approx(100e-5 / 0.8503 / 100 * 1e6, rel=1e-3)      # box over 100 K
+    assert f["line_reg"].value == pytest.approx(0.02 / 0.36 / 0.85 * 100, rel=1e-6)
+    assert f["psrr_dc"].value == 35.0                                                 # lowest frequency
+    assert f["iq"].value == pytest.approx(3.0)
+    assert f["vref_typ"].value == pytest.approx(codes[7])
+    assert f["trim_nonmonotonic"].value == 0
+    # the Monte Carlo samples bound the step too: the lowest sample divides the same step by less
+    assert f["trim_step_max"].value == pytest.approx((codes[0] - codes[1]) / (codes[7] - 0.003) * 100)
+    assert f["mc_3sigma"].value == pytest.approx(3 * np.linspace(-0.003, 0.003, 20).std(ddof=1) / codes[7] * 100, rel=1e-3)
+    assert f["startup"].value == 0.0

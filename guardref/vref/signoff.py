@@ -180,25 +180,20 @@ def figures(raw: dict, spec: Spec, dz: Design, kit: Kit) -> dict[str, Figure]:
     out["trim_step_max"] = _worst(((f["step_max_pct"], c, {}) for c, f in tf.items()))
     out["trim_nonmonotonic"] = _worst(((float(f["nonmonotonic"]), c, {}) for c, f in tf.items()))
     trimmed = [(f["error_pct"], f"{c} (code {f['best_code']})", {}) for c, f in tf.items()]
-    mc_items, mc_trim_items = [], []
+    mc_items, mc_trim_items, mc_trim_rows = [], [], []
     for c, arr in raw["mc"].items():
         v = arr[:, :, 0]
         default = v[:, code]
-        mc_items.append((3 * default.std(ddof=1) / default.mean() * 100, f"{c}_mismatch, {len(v)} samples", {}))
-        errs, after = [], []
-        for s in range(len(v)):
-            f = trim_figures(v[s], code, target)
-            errs.append(f["error_pct"])
-            after.append(v[s, f["best_code"]])
-        after = np.array(after)
-        mc_trim_items.append((3 * after.std(ddof=1) / after.mean() * 100, f"{c}_mismatch, {len(v)} samples", {}))
-        k = int(np.argmax(errs))
-        trimmed.append((errs[k], f"{c}_mismatch sample {k}", {}))
-        # every sample's trim must reach and be monotonic too
-        worst_range = min(trim_figures(v[s], code, target)["range_pct"] for s in range(len(v)))
-        worst_nonmono = max(trim_figures(v[s], code, target)["nonmonotonic"] for s in range(len(v)))
-        worst_step = max(trim_figures(v[s], code, target)["step_max_pct"] for s in range(len(v)))
-        out.setdefault("_mc_trim", []).append((c, worst_range, worst_step, worst_nonmono))
+        n = f"{c}_mismatch, {len(v)} samples"
+        mc_items.append((3 * default.std(ddof=1) / default.mean() * 100, n, {}))
+        per = [trim_figures(v[s], code, target) for s in range(len(v))]   # each sample trimmed on its own
+        after = np.array([v[s, f["best_code"]] for s, f in enumerate(per)])
+        mc_trim_items.append((3 * after.std(ddof=1) / after.mean() * 100, n, {}))
+        k = int(np.argmax([f["error_pct"] for f in per]))
+        trimmed.append((per[k]["error_pct"], f"{c}_mismatch sample {k}", {}))
+        # every sample's trim must reach, step and stay monotonic too
+        mc_trim_rows.append((c, min(f["range_pct"] for f in per), max(f["step_max_pct"] for f in per),
+                             max(f["nonmonotonic"] for f in per)))
     out["vref_trimmed"] = _worst(trimmed)
     out["mc_3sigma"] = _worst(mc_items)
     out["mc_3sigma_trimmed"] = _worst(mc_trim_items)
@@ -211,7 +206,7 @@ def figures(raw: dict, spec: Spec, dz: Design, kit: Kit) -> dict[str, Figure]:
                             else (ts * 1e6, where, {}))
     out["startup"] = _worst(su_items)
     # Monte Carlo samples also bound the trim rows (a sample whose trim cannot reach is a failure)
-    for c, rng, step, nonmono in out.pop("_mc_trim", []):
+    for c, rng, step, nonmono in mc_trim_rows:
         where = f"{c}_mismatch, worst sample"
         if rng < out["trim_range"].value:
             out["trim_range"] = Figure(rng, where, {})
