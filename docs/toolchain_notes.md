@@ -56,3 +56,10 @@ shared recipes in `shared/notes/toolchain.md`.
 - **SKY130 PMOS current per square at VSG = 0.6 V** (sf, −20 °C, pA): W/L 0.42/1 12.4, 1/0.5 2.9,
   1/1 1.8, 1/2 2.6, 1/7.4 7.4, 2/1 0.8, 5/2 0.44 — narrow devices carry up to 30× more: the
   narrow-width threshold shift dominates, so T7 and T8 must share one unit width.
+- **gmin against picoampere branches**: ngspice's default gmin (1e-12 S) sits across every
+  junction, a leak of about a picoampere per device at 1 V — the size of branch 4's current at the
+  cold, slow-P corners. The benches set `.option gmin=1e-14` (`kits/<kit>.yaml: bench_options`);
+  on SG13G2 it also made a Monte Carlo sample converge that failed at the default ("Transient op
+  failed, timestep too small" inside a DC sweep).
+- **Cost of the full form**: an SG13G2 code sweep per Monte Carlo sample ≈3 s (PSP via OSDI),
+  op alone ≈0.7 s; 200 samples at five corners is the longest bench of the sign-off.
