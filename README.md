@@ -38,7 +38,8 @@ Issue 3 (schematic sign-off) is **in progress**. In place and run by CI on both 
 trim in T7/T8 (pins `VDD VSS VREF TRIM0..TRIM3`, default code 0111), one bench per quantity with a
 short and a full form, the spec check at typical and the kit's two extreme corners plus a
 fixed-seed Monte Carlo, `build/<kit>/vref/sch/results.json`, the generated datasheets
-(`docs/datasheets/<kit>_vref.md`, full form), the Optuna optimiser with its random-search baseline
+(`docs/datasheets/<kit>_vref.md`; `make run` writes them from the full form, the committed ones
+are from the short form, which is what this session had time for), the Optuna optimiser with its random-search baseline
 (`docs/reports/<kit>_vref_optimiser.md`), and the brief's planted fault (T1 twice as wide: VREF
 0.962 V on SKY130, 0.512 V on SG13G2 at tt, both outside their windows, caught).
 
