@@ -282,10 +282,10 @@ def design_yaml(kit_name: str) -> Path:
     return DESIGNS / kit_name / "design.yaml"
 
 
-def write_netlist(kit, dz, path: Path, t1_scale: int = 1) -> Path:
+def write_netlist(kit, dz, path: Path) -> Path:
     from .vref.design import subckt
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(subckt(kit, dz, t1_scale=t1_scale))
+    path.write_text(subckt(kit, dz))
     return path
 
 
@@ -296,7 +296,7 @@ def signoff_flow(kit_name: str, form: str = "short", design: Path | None = None,
     import time
     from . import datasheet as ds
     from .vref import signoff
-    from .vref.design import load_design
+    from .vref.design import load_design, with_t1_widened
     kit = load_kit(kit_name)
     spec = load_spec("vref", kit.name)
     signoff.form_settings(spec, form)                      # a bad form name stops here, before any run
@@ -305,7 +305,9 @@ def signoff_flow(kit_name: str, form: str = "short", design: Path | None = None,
     committed = design is None and t1_scale == 1
     view = "sch" if committed else ("fault_t1" if t1_scale != 1 else "sch_" + src.stem)
     folder = BUILD / kit.name / "vref" / view
-    netlist = write_netlist(kit, dz, folder / "vref.spice", t1_scale)
+    if t1_scale != 1:
+        dz = with_t1_widened(dz, t1_scale)              # the planted fault, in a copy only
+    netlist = write_netlist(kit, dz, folder / "vref.spice")
     say(f"[{kit.name}] sign-off ({form} form) of {src.relative_to(ROOT) if src.is_relative_to(ROOT) else src}"
         + (f", T1 x{t1_scale} (planted fault)" if t1_scale != 1 else ""))
     t0 = time.monotonic()

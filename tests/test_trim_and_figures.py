@@ -88,7 +88,7 @@ def test_figures_reduce_known_curves_to_the_right_worst_values():
     temps = np.arange(-20, 81, 5.0)
     codes = np.linspace(0.95, 0.75, 16)
     vdd = np.linspace(1.62, 1.98, 5)
-    raw = dict(code=7, corners=["tt"], supplies=[1.62, 1.8, 1.98],
+    raw = dict(code=7, netlist_text=subckt(FakeKit(), load_design(CASES / "design_good.yaml")), corners=["tt"], supplies=[1.62, 1.8, 1.98],
                tc={"tt": {v: dict(temp=temps, vref=0.85 + 1e-5 * temps, i_vdd=0 * temps) for v in (1.62, 1.8, 1.98)}},
                line={"tt": {t: dict(vdd=vdd, vref=0.85 + 0.01 * np.linspace(-1, 1, 5)) for t in spec.conditions["temp_points"]}},
                psrr={"tt": dict(freq=np.array([1.0, 10.0]), psrr_db=np.array([35.0, 30.0]))},
@@ -110,3 +110,5 @@ def test_figures_reduce_known_curves_to_the_right_worst_values():
     assert f["trim_step_max"].value == pytest.approx((codes[0] - codes[1]) / (codes[7] - 0.003) * 100)
     assert f["mc_3sigma"].value == pytest.approx(3 * np.linspace(-0.003, 0.003, 20).std(ddof=1) / codes[7] * 100, rel=1e-3)
     assert f["startup"].value == 0.0
+    assert f["trim_bits"].value == 4                                                  # counted from the netlist
+    assert signoff.trim_pins_of(".subckt vref VDD VSS VREF TRIM0 TRIM1 TRIM2\n") == 3

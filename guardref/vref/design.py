@@ -21,8 +21,8 @@ cannot be binary (4 levels of a + b1 x1 + b2 x2 are never equally spaced in log)
 and ln K is exactly a binary-weighted sum of the bits: steps equal in ln K, monotonic by
 construction.
 
-Sense: every bit, when 1, lowers K and so VREF (T7 longer or wider... see each mode below), so VREF
-falls monotonically as the code rises. Switches are kit transistors driven straight from the TRIM
+Sense: every bit, when 1, lowers K and so VREF (T8 longer or narrower, T7 shorter or wider: see each
+mode below), so VREF falls monotonically as the code rises. Switches are kit transistors driven straight from the TRIM
 pins (0 or VDD): NMOS switches sit at T7's VSS end, PMOS switches at T8's VDD end, where each is
 fully on with its gate at the opposite rail.
 
@@ -231,14 +231,14 @@ def _t7(L: _Lines, dz: Design):
         L.stack(gname, "pmos", "VREF", lower, "VSS", "VREF", sz, sz.ns, m)
 
 
-def subckt(kit: Kit, dz: Design, header: str = "", t1_scale: int = 1) -> str:
-    """The `vref` subcircuit. t1_scale multiplies T1's parallel count (the planted fault only)."""
+def subckt(kit: Kit, dz: Design, header: str = "") -> str:
+    """The `vref` subcircuit of a design."""
     L = _Lines(kit, dz.switch)
     for dev in DEVICES:
         if dev.name in ("T7", "T8"):
             continue
         sz = dz.sizes[dev.name]
-        m = sz.m * (t1_scale if dev.name == "T1" else 1)
+        m = sz.m
         if dev.kind == "pmos":
             L.stack(dev.name, "pmos", dev.s, dev.d, dev.g, dev.b, sz, sz.ns, m)
         else:

@@ -68,7 +68,7 @@ def run_benches(kit: Kit, dut: Path, spec: Spec, form: str = "short", progress: 
     # the long decks first, so the pool stays busy to the end
     order = sorted(range(len(jobs)), key=lambda i: {"mc": 0, "startup": 1}.get(jobs[i][0], 2))
     results = run_many(kit, [jobs[i][3] for i in order], progress=progress)
-    raw = {"form": form, "corners": corners, "mc_corners": mc_corners, "startup_corners": su_corners,
+    raw = {"form": form, "netlist_text": dut.read_text(), "corners": corners, "mc_corners": mc_corners, "startup_corners": su_corners,
            "supplies": benches.supplies(kit, cond), "code": code}
     raw["seconds"] = {r.label: r.seconds for r in results}
     for i, res in zip(order, results):
@@ -127,6 +127,14 @@ def startup_time(time, vdd, vref, vdd_final, band) -> float | None:
     return max(0.0, float(t_in - t90))
 
 
+def trim_pins_of(netlist: str) -> int:
+    """TRIM pins of the `vref` subcircuit line of a netlist (the trim_bits row)."""
+    for line in netlist.splitlines():
+        if line.lower().startswith(".subckt vref "):
+            return sum(1 for p in line.split()[2:] if p.upper().startswith("TRIM"))
+    return 0
+
+
 def trim_figures(vref_codes: np.ndarray, default: int, target: float) -> dict:
     """Range, largest step, non-monotonic steps (against the overall direction), best code, error."""
     v = np.asarray(vref_codes, float)
@@ -169,7 +177,7 @@ def figures(raw: dict, spec: Spec, dz: Design, kit: Kit) -> dict[str, Figure]:
             j = int(np.argmax(d["i"]))
             iq_items.append((float(d["i"][j]) * 1e6, f"{c}, {t:g} C, {d['vdd'][j]:.3g} V", {}))
     out["iq"] = _worst(iq_items)
-    out["trim_bits"] = Figure(float(len(dz.bits)), "netlist", {})
+    out["trim_bits"] = Figure(float(trim_pins_of(raw["netlist_text"])), "TRIM pins of the simulated netlist", {})
     out["area"] = Figure(dz.gate_area * 1e-6, "sum of W x L (schematic)", {})
     tt = raw["trim"].get(kit.typical)
     out["vref_typ"] = Figure(float(tt[code, 0]) if tt is not None else None,
