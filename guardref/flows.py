@@ -349,7 +349,7 @@ def optimise_flow(kit_name: str, trials: int | None = None, baseline: bool = Tru
     space = optimise.search_space(kit)
     n = int(trials or space["trials"])
     folder = BUILD / kit.name / "vref" / "optimise"
-    say(f"[{kit.name}] optimiser: TPE from the sizing equations' design, {n} trials (resumable: {folder}/study.db)")
+    say(f"[{kit.name}] optimiser: TPE from search.yaml's start (T1..T6 from the sizing equations), {n} trials (resumable: {folder}/study.db)")
     tpe = optimise.run_study(kit, spec, n, "tpe", folder=folder)
     runs = {"Optuna TPE": tpe}
     if baseline:
@@ -394,7 +394,7 @@ def optimise_flow(kit_name: str, trials: int | None = None, baseline: bool = Tru
             ds.md_table(["search", "evaluations", "feasible", "first feasible at", "evaluations to its best",
                          "best cost", "its violation", "its area (µm²)", "found a feasible design"], rows), "",
             f"![convergence](../datasheets/img/{kit.name}_vref_optimiser.png)", "",
-            "Phase 1 compares Optuna's TPE, started from the sizing equations' design, with random search on the "
+            "Phase 1 compares Optuna's TPE, started from `search.yaml: start` (T1..T6 as the sizing equations left them; T7/T8 units as that file says why), with random search on the "
             "same budget. Phase 2 runs TPE again in a band around phase 1's best, with the unit choices fixed and the "
             "three trim-factor corrections c1..c3 free (`designs/vref/search.yaml: refine`).", "",
             f"Best design ({'phase 2' if final is not tpe else 'phase 1'}, trial {final['best_number']}): knobs "

@@ -112,3 +112,26 @@ def test_figures_reduce_known_curves_to_the_right_worst_values():
     assert f["startup"].value == 0.0
     assert f["trim_bits"].value == 4                                                  # counted from the netlist
     assert signoff.trim_pins_of(".subckt vref VDD VSS VREF TRIM0 TRIM1 TRIM2\n") == 3
+
+
+def test_optimiser_places_each_bit_on_the_element_search_yaml_names():
+    """search.yaml `bits` moves the large factors between T7 and T8; bit k multiplies K by about
+    e^(2^k delta) wherever it sits, and the LSB must be one more series unit."""
+    from guardref.vref import optimise
+
+    class Kit:
+        limits = {"l_max": 20.0}
+    base = {f"T{i}": {"w": 1, "l": 2, "ns": 1, "m": 1} for i in range(1, 7)}
+    p = dict(k_a1=1, k_r=1, k_len=1, t8_w=0.42, t8_l=1, t7_w=0.42, t7_l=2, ns8=3, m8=30, ns7=2, m7=4)
+    space = {"base": base, "switch": {"w": 0.5, "l": 2},
+             "bits": [["T8", "series"], ["T7", "parallel"], ["T7", "series"], ["T8", "parallel"]]}
+    dz = optimise.build(Kit, space, p, 7)
+    assert [(b.device, b.mode) for b in dz.bits] == [tuple(b) for b in space["bits"]]
+    delta = math.log(4 / 3)
+    assert [b.units for b in dz.bits] == [1, round(4 * (math.exp(2 * delta) - 1)),
+                                          round(2 * (math.exp(4 * delta) - 1)), round(30 * (math.exp(8 * delta) - 1))]
+    lnk = [dz.ln_k(0) - dz.ln_k(1 << k) for k in range(4)]
+    assert lnk == pytest.approx([delta * 2 ** k for k in range(4)], rel=0.2)
+    with pytest.raises(GuardrefError, match="LSB"):
+        optimise.build(Kit, dict(space, bits=[["T8", "parallel"], ["T7", "parallel"], ["T7", "series"],
+                                              ["T8", "series"]]), p, 7)

@@ -33,6 +33,8 @@ from .topology import Size
 SEARCH = ROOT / "designs" / "vref" / "search.yaml"
 PENALTY = 1e5            # um^2 of area per unit of relative constraint violation
 QUICK_TIMEOUT = 240      # s for one corner's deck of a trial
+# bit k -> (device, mode), LSB first: the milestone order; search.yaml may set its own
+DEFAULT_BITS = [("T8", "series"), ("T8", "parallel"), ("T7", "series"), ("T7", "parallel")]
 
 
 def search_space(kit: Kit) -> dict:
@@ -58,18 +60,23 @@ def build(kit: Kit, space: dict, p: dict, default_code: int) -> Design:
         k = k_len * {"T2": p["k_a1"], "T3": p["k_r"]}.get(name, 1.0)
         base[name] = _stretch(base[name], k, lmax)
     ns8, m8, ns7, m7 = int(p["ns8"]), int(p["m8"]), int(p["ns7"]), int(p["m7"])
-    delta = math.log((ns8 + 1) / ns8)                 # the LSB: one more series unit in T8
-    # c1..c3 (refinement knobs, 1 by default) stretch each element's step away from exact binary
-    # weights: a series stack of units is not quite a longer device, so T7's length element lands
-    # short of its e^(4 delta) and the steps beside it are uneven
-    c = [float(p.get(f"c{i}", 1.0)) for i in (1, 2, 3)]
-    mp8 = max(1, round(m8 * (math.exp(2 * delta * c[0]) - 1)))
-    n7 = max(1, round(ns7 * (math.exp(4 * delta * c[1]) - 1)))
-    p7 = max(1, round(m7 * (math.exp(8 * delta * c[2]) - 1)))
     base["T7"] = Size(float(p["t7_w"]), float(p["t7_l"]), ns7, m7)
     base["T8"] = Size(float(p["t8_w"]), float(p["t8_l"]), ns8, m8)
-    bits = [TrimBit(0, "T8", "series", 1), TrimBit(1, "T8", "parallel", mp8),
-            TrimBit(2, "T7", "series", n7), TrimBit(3, "T7", "parallel", p7)]
+    # which element each bit switches, LSB first (search.yaml `bits`): the LSB is one more series
+    # unit in its device, delta = ln((ns + 1) / ns); bit k multiplies K by e^(2^k delta).
+    order = [tuple(b) for b in space.get("bits", DEFAULT_BITS)]
+    if order[0][1] != "series":
+        raise GuardrefError("search.yaml bits: the LSB must be a series element (one more unit)")
+    delta = math.log((base[order[0][0]].ns + 1) / base[order[0][0]].ns)
+    # c1..c3 (refinement knobs, 1 by default) stretch each element's step away from exact binary
+    # weights: a series stack of units is not quite a longer device, so the steps beside a
+    # length element land short of their e^(2^k delta)
+    c = [1.0] + [float(p.get(f"c{i}", 1.0)) for i in (1, 2, 3)]
+    bits = []
+    for k, (dev, mode) in enumerate(order):
+        n0 = base[dev].ns if mode == "series" else base[dev].m
+        units = 1 if k == 0 else max(1, round(n0 * (math.exp((2 ** k) * delta * c[k]) - 1)))
+        bits.append(TrimBit(k, dev, mode, units))
     sw = space["switch"]
     return Design(base, bits, (float(sw["w"]), float(sw["l"])), meta={"knobs": dict(p)})
 
@@ -178,7 +185,7 @@ def run_study(kit: Kit, spec: Spec, trials: int | None = None, sampler: str = "t
     study = optuna.create_study(study_name=f"vref_{kit.name}_{sampler}", storage=storage, sampler=samp,
                                 direction="minimize", load_if_exists=True)
     if sampler != "random" and len(study.trials) == 0:
-        study.enqueue_trial(start or space["start"])  # the sizing equations' design (or phase 1's best) first
+        study.enqueue_trial(start or space["start"])  # search.yaml's start (or phase 1's best) first
     t0 = time.monotonic()
 
     def objective(trial):
@@ -245,5 +252,5 @@ def refine_space(space: dict, best: dict) -> dict:
 
 def run_refine(kit: Kit, spec: Spec, best: dict, trials: int, folder: Path | None = None) -> dict:
     space = refine_space(search_space(kit), best)
-    start = dict(best, c1=1.0, c2=1.0, c3=1.0)
+    start = {"c1": 1.0, "c2": 1.0, "c3": 1.0, **best}     # phase 1 may have moved them already
     return run_study(kit, spec, trials, "refine", folder=folder, start=start, knobs="refine_knobs", space=space)

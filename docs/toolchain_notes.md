@@ -63,3 +63,22 @@ shared recipes in `shared/notes/toolchain.md`.
   failed, timestep too small" inside a DC sweep).
 - **Cost of the full form**: an SG13G2 code sweep per Monte Carlo sample ≈3 s (PSP via OSDI),
   op alone ≈0.7 s; 200 samples at five corners is the longest bench of the sign-off.
+
+## Learned closing the SKY130 design (issue 3, second pass)
+Measured with the optimiser's trim bench (`vref_tb-trimgrid`, five corners) on hand-built variants
+of the design (T1..T6 fixed); figures are worst over the corners unless named.
+- **DIBL of a short T8 is the line regulation**: T8's VSD = VDD − VREF moves one for one with the
+  supply. T8 of 0.67 µm units: 6.3 %/V; the same ratio of 2 µm units: 1.4 %/V; 1 µm units of
+  0.42 µm width: 0.4–1.0 %/V.
+- **T7's gate area is VREF's load capacitance**: T7's gate is at VSS and its well at VREF, so the
+  whole T7 gate area (its trim groups too, switched in or not) sits between VREF and ground, charged
+  by branch 4's current alone at start-up. With a 10× T7-width trim element (≈1000 µm² of gate)
+  VREF rose 0.2 V per ms at tt, −20 °C (about 1.8 pF at 0.4 nA). Putting the large trim factors on
+  T8 (gate at V4, driven by branch 3) and keeping T7 short: start-up 44 µs at sf, −20 °C.
+- **Weak-inversion trim steps grow at the fast-P corner**: at fs, VREF at the low codes is
+  0.1–0.3 V above T7's threshold (narrow unit |VTP| ≈ 0.85 V at fs, 27 °C) and the step in VREF
+  per step of ln K grows from n·Ut toward Vov/2 (strong inversion): steps of 8.6 % at fs against
+  2.1 % at tt for the same code.
+- **PMOS threshold temperature slope depends on L**: narrow units at tt, −20→80 °C: L = 8 µm
+  −1.28 mV/°C, L = 1 µm −1.62 mV/°C (BSIM4 `vth` after `op`): a T7/T8 pair of different unit lengths
+  carries a threshold difference with its own TC.
