@@ -9,7 +9,7 @@ PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.installed-$(shell cat requirements.txt | cksum | cut -d' ' -f1)
 
 .DEFAULT_GOAL := help
-.PHONY: help venv tools kitinfo extract size optimise accept signoff confirm run test unit clean
+.PHONY: help venv tools kitinfo extract size optimise accept signoff confirm layout run test unit clean
 
 help: ## list the targets (this text)
 	@echo "guardref-tile — KIT=$(KIT) (sky130 | sg13g2)"
@@ -49,6 +49,9 @@ signoff: venv tools ## every bench, full form, on the committed design -> result
 
 confirm: venv tools ## tt/27 C benches of the committed design against the hand analysis
 	$(PY) -m guardref confirm --kit $(KIT)
+
+layout: venv tools ## vref layout of KIT from its design: draw, DRC, LVS, PEX -> build/KIT/vref/layout|pex
+	$(PY) -m guardref.layout.$(if $(filter sg13g2,$(KIT)),sg13g2_klayout,sky130_magic) all
 
 run: venv tools ## the main job for KIT: extract, hand sizing, confirm, sign-off (full form), datasheet
 	$(PY) -m guardref extract --kit $(KIT)

@@ -1,0 +1,1 @@
+"""Layout flows (Magic, netgen, KLayout) of the guardref blocks."""

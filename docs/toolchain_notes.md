@@ -82,3 +82,37 @@ of the design (T1..T6 fixed); figures are worst over the corners unless named.
 - **PMOS threshold temperature slope depends on L**: narrow units at tt, −20→80 °C: L = 8 µm
   −1.28 mV/°C, L = 1 µm −1.62 mV/°C (BSIM4 `vth` after `op`): a T7/T8 pair of different unit lengths
   carries a threshold difference with its own TC.
+
+## Learned drawing the SKY130 layout (issue 4, Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8)
+Flow: `guardref/layout/sky130_magic.py` with the Tcl of `layout/sky130/vref/`
+(`python -m guardref.layout.sky130_magic all`); times on the shared machine, 2 cores free.
+- **Gencell in batch**: `magic::gencell sky130::sky130_fd_pr__pfet_01v8 NAME w 5 l 0.67 nf 29 m 1
+  guard 0 topc 1 botc 0 viagate 0 full_metal 1` gives 29 fingers with shared diffusion, an m1 strip
+  on every source/drain and li gate pads on top only; `instance list celldef NAME` names the new
+  cell, `cellname rename` it, `writeall force` at the end. `save NAME` is a trap: it saves and
+  renames the *edit* cell, not the generated one. Finger pitch is fixed, so the 1- and 2-finger
+  cells predict every nf exactly. Below L = 0.26 µm the kit alternates gate contacts top/bottom:
+  draw one finger per cell there.
+- **Grid**: the generator centres the device, so W and L land on 0.01 µm: L = 0.667 is drawn 0.67
+  (0.45 %, inside netgen's 1 % tolerance). `snap internal` makes `box values` take 5 nm units;
+  `getcell CELL child 0 0` puts the cell origin at the box corner and leaves it selected for
+  `identify`. A namespaced proc called `erase` shadows Magic's `erase` inside the namespace.
+- **Hierarchical DRC counts bare device cells**: `drc listall count total` adds each subcell checked
+  alone; a gencell without its taps has LU.2/LU.3 (diffusion > 15 µm from a tap) and nwell.4
+  errors that the assembled block does not. Flatten the top (`flatten vref` from a `vref_hier`)
+  and DRC/LVS/PEX that: 0 errors, ≈2.5 s.
+- **Rules met on the way** (Magic drc(full)): LU.3 inside a 40 × 58 µm PMOS array (tap rows every
+  18 µm fixed it); licon.14 / licon.9 + psdm.5a: a gate contact needs 0.19 / 0.235 µm to a tap
+  diffusion; met3.6: an m3 stub of 0.42 × 0.56 µm is below 0.24 µm².
+- **KLayout deck**: the variables are `input`, `top_cell` (not `topcell`), `report`, `thr`; with
+  `feol=1 beol=1 offgrid=1` the report lists 236 rule categories; ≈18 s on this block.
+- **netgen and m**: the schematic's `m=29` and 29 extracted fingers of W each compare equal (the
+  setup merges parallel devices, `w add`); series units stay separate devices on both sides.
+  A unit drawn 1.5× wide still prints "Circuits match uniquely." (and "Netlists match uniquely
+  with property errors."): the JSON then has a `properties` entry, absent when clean.
+- **Ports**: `label NAME c metal3; port make N` on the pin rails gives `ext2spice` the `.subckt`
+  order N, also for the flattened PEX (no wrapper needed here).
+- **PEX** (flatten, `extresist`, `cthresh 0`): ≈30 s for ≈400 devices, ≈2900 R and ≈2700 C;
+  a labelled net keeps its plain name (`v2`, so a bench's `v(xv.v2)` still works) with the
+  resistor network fanning out to `v2.t0`, `v2.n0`, ...: label every net in the layout.
+- **Planting an open**: cutting a VSS rail is no open for LVS: the p-substrate joins every p+ tap.
