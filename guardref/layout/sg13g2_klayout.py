@@ -1,0 +1,506 @@
+"""SG13G2 layout of the `vref` block with KLayout: draw, DRC, LVS, parasitic extraction.
+
+    from guardref.layout import sg13g2_klayout as lay
+    gds = lay.draw()                 # designs/vref/sg13g2/design.yaml -> build/sg13g2/vref/layout/vref.gds
+    lay.drc()                        # {'violations': 0, 'by_rule': {...}, 'report': ...}
+    lay.lvs()                        # {'match': True, 'outcome': ..., ...}
+    lay.pex()                        # build/sg13g2/vref/pex/vref_pex.spice (pins VDD VSS VREF TRIM0..3)
+    lay.bbox_area_mm2()
+
+Nothing about the circuit is typed in: the device list is the netlist that
+guardref.vref.design.subckt() writes for the design, grouped here into series chains and handed
+to layout/sg13g2/vref/vref_layout.py (klayout -zz), which draws it with the kit's PCells. The
+schematic CDL for LVS is that same netlist with the taps the layout has, as the kit's LVS extracts
+them (ptap1 / ntap1 devices between the tie net and the substrate / n-well net). Only files under
+$PDK_ROOT are used from the kit, at run time.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import xml.etree.ElementTree as ET
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import BUILD, ROOT, GuardrefError
+
+KIT = "sg13g2"
+CELL = "vref"
+SCRIPT = ROOT / "layout" / "sg13g2" / "vref" / "vref_layout.py"
+FAULT_SCRIPT = ROOT / "layout" / "sg13g2" / "vref" / "vref_fault.py"
+DESIGN = ROOT / "designs" / "vref" / "sg13g2" / "design.yaml"
+LAYOUT_DIR = BUILD / KIT / "vref" / "layout"
+PEX_DIR = BUILD / KIT / "vref" / "pex"
+PEX_VENV = BUILD / "venv-pex"
+SUBSTRATE = "vsub"          # net of the p-substrate under the NMOS (tied to VSS by ptap1)
+
+
+# ----------------------------------------------------------------------------------- environment
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise GuardrefError("$PDK_ROOT is not set (the folder holding ihp-sg13g2)")
+    p = Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    if not p.is_dir():
+        raise GuardrefError(f"the SG13G2 KLayout kit is missing: {p}")
+    return Path(root)
+
+
+def klayout_env() -> dict:
+    env = dict(os.environ)
+    env["KLAYOUT_PATH"] = str(pdk_root() / "ihp-sg13g2" / "libs.tech" / "klayout")
+    return env
+
+
+def klayout_bin() -> str:
+    exe = shutil.which("klayout")
+    if not exe:
+        raise GuardrefError("klayout is not on PATH (KLayout >= 0.30 is needed for the SG13G2 layout)")
+    return exe
+
+
+def kit_python() -> str:
+    """The Python that runs the kit's run_drc.py / run_lvs.py ($PYTHON_EXE, else python3 on PATH)."""
+    exe = os.environ.get("PYTHON_EXE") or shutil.which("python3")
+    if not exe:
+        raise GuardrefError("no Python for the kit's DRC/LVS runners ($PYTHON_EXE or python3)")
+    return exe
+
+
+def _run(cmd, what, cwd=None, env=None, timeout=900) -> subprocess.CompletedProcess:
+    try:
+        r = subprocess.run([str(c) for c in cmd], cwd=cwd, env=env, capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError as e:
+        raise GuardrefError(f"{what}: cannot start {cmd[0]} ({e})") from None
+    except subprocess.TimeoutExpired:
+        raise GuardrefError(f"{what}: timed out after {timeout} s") from None
+    return r
+
+
+# ----------------------------------------------------------------------------------- netlist -> chains
+@dataclass
+class Inst:
+    name: str
+    d: str
+    g: str
+    s: str
+    b: str
+    model: str
+    w: float    # um
+    l: float    # um
+    m: int
+
+
+_SI = {"": 1.0, "u": 1e-6, "n": 1e-9, "p": 1e-12, "m": 1e-3, "f": 1e-15, "k": 1e3}
+
+
+def _value(text: str) -> float:
+    m = re.fullmatch(r"([-+0-9.eE]+)\s*(meg|[unpmfk]?)", text.strip().lower())
+    if not m:
+        raise GuardrefError(f"cannot read the value {text!r}")
+    return float(m.group(1)) * (1e6 if m.group(2) == "meg" else _SI[m.group(2)])
+
+
+def parse_subckt(text: str, name: str = CELL) -> tuple[list[str], list[Inst]]:
+    """Pins and MOS instances of `.subckt name` in a netlist written by design.subckt()."""
+    pins, insts, inside = None, [], False
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        tok = line.split()
+        if tok[0].lower() == ".subckt" and tok[1] == name:
+            pins, inside = tok[2:], True
+            continue
+        if tok[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside and tok[0][0] in "XxMm":
+            params = dict(t.split("=", 1) for t in tok[6:] if "=" in t)
+            p = {k.lower(): v for k, v in params.items()}
+            insts.append(Inst(tok[0][1:], tok[1], tok[2], tok[3], tok[4], tok[5],
+                              _value(p["w"]) * 1e6, _value(p["l"]) * 1e6, int(float(p.get("m", "1")))))
+    if pins is None:
+        raise GuardrefError(f"no .subckt {name} in the netlist")
+    return pins, insts
+
+
+def chains_of(pins: list[str], insts: list[Inst], models: dict[str, str]) -> list[dict]:
+    """Group instances into series chains: runs of devices of one model, W, L, m, gate and bulk
+    joined through internal nodes (two S/D connections, not a pin, gate or bulk)."""
+    sd: dict[str, list[int]] = {}
+    hard = set(pins)
+    for i, t in enumerate(insts):
+        sd.setdefault(t.d, []).append(i)
+        sd.setdefault(t.s, []).append(i)
+        hard |= {t.g, t.b}
+        if t.model not in models:
+            raise GuardrefError(f"instance {t.name}: model {t.model} is not one the layout knows ({', '.join(models)})")
+    sig = lambda t: (t.model, round(t.w, 6), round(t.l, 6), t.m, t.g, t.b)
+    link: dict[int, list[tuple[str, int]]] = {i: [] for i in range(len(insts))}
+    for node, users in sd.items():
+        if node in hard or len(users) != 2 or users[0] == users[1]:
+            continue
+        a, b = users
+        if sig(insts[a]) == sig(insts[b]):
+            link[a].append((node, b))
+            link[b].append((node, a))
+    seen, chains = set(), []
+    for i in range(len(insts)):
+        if i in seen or len(link[i]) > 1:
+            continue
+        # walk from an end
+        order, nets, cur, prev_node = [], [], i, None
+        t = insts[i]
+        inner = {n for n, _ in link[i]}
+        first = t.s if t.d in inner else t.d
+        nets.append(first)
+        while cur is not None:
+            seen.add(cur)
+            order.append(cur)
+            t = insts[cur]
+            other = t.s if nets[-1] == t.d else t.d
+            nets.append(other)
+            nxt = [j for n, j in link[cur] if n == other and j not in seen]
+            cur = nxt[0] if nxt else None
+        t0 = insts[order[0]]
+        names = [insts[k].name for k in order]
+        cid = re.sub(r"_1$", "", names[0]) if len(names) > 1 else names[0]
+        chains.append(dict(id=cid, kind=models[t0.model], model=t0.model, w=t0.w, l=t0.l, m=t0.m,
+                           g=t0.g, b=t0.b, nets=nets, devices=names))
+    if len(seen) != len(insts):
+        raise GuardrefError("the netlist has a loop of series devices the layout cannot draw")
+    ids = [c["id"] for c in chains]
+    if len(set(ids)) != len(ids):
+        for k, c in enumerate(chains):
+            c["id"] = f"{c['id']}_c{k}"
+    return chains
+
+
+def design_netlist(design_path: Path = DESIGN) -> tuple[str, object]:
+    from ..kits import load_kit
+    from ..vref.design import load_design, subckt
+    kit = load_kit(KIT)
+    dz = load_design(Path(design_path))
+    return subckt(kit, dz), kit
+
+
+# ----------------------------------------------------------------------------------- draw
+def paths(out_dir: Path = LAYOUT_DIR) -> dict:
+    return dict(dir=out_dir, gds=out_dir / f"{CELL}.gds", plan=out_dir / f"{CELL}_plan.json",
+                chains=out_dir / f"{CELL}_chains.json", cdl=out_dir / f"{CELL}.cdl",
+                spice=out_dir / f"{CELL}_schematic.spice")
+
+
+def draw(design_path: Path | str = DESIGN, out_dir: Path = LAYOUT_DIR) -> Path:
+    """Draw the block of a design; returns the GDS. Also writes the plan and the LVS CDL beside it."""
+    text, kit = design_netlist(Path(design_path))
+    pins, insts = parse_subckt(text)
+    models = {kit.model("nmos"): "nmos", kit.model("pmos"): "pmos"}
+    chains = chains_of(pins, insts, models)
+    nbulk = {c["b"] for c in chains if c["kind"] == "nmos"}
+    if len(nbulk) > 1:
+        raise GuardrefError(f"NMOS bulks on several nets {sorted(nbulk)}: the p-substrate is one net")
+    p = paths(Path(out_dir))
+    p["dir"].mkdir(parents=True, exist_ok=True)
+    p["spice"].write_text(text)
+    for k in ("gds", "plan"):
+        p[k].unlink(missing_ok=True)
+    p["chains"].write_text(json.dumps(dict(cell=CELL, pins=pins, chains=chains, gds=str(p["gds"]),
+                                           plan=str(p["plan"])), indent=1))
+    r = _run([klayout_bin(), "-zz", "-rd", f"input={p['chains']}", "-r", SCRIPT], "layout generator",
+             env=klayout_env())
+    (p["dir"] / "draw.log").write_text(r.stdout + r.stderr)
+    if r.returncode != 0 or not p["gds"].exists() or not p["plan"].exists():
+        tail = "\n".join((r.stdout + r.stderr).strip().splitlines()[-15:])
+        raise GuardrefError(f"layout generator failed (exit {r.returncode}):\n{tail}")
+    write_cdl(pins, insts, json.loads(p["plan"].read_text()), chains, p["cdl"])
+    return p["gds"]
+
+
+def write_cdl(pins, insts, plan, chains, path: Path) -> Path:
+    """The schematic for LVS: the design's devices with bulks on the substrate / their block's n-well,
+    and the taps the layout has (ptap1: tie, substrate; ntap1: tie, well)."""
+    well_of, l_of = {}, {}
+    for blk, ch in zip(plan["blocks"], chains):
+        assert blk["chain"] == ch["id"]
+        for d in ch["devices"]:
+            well_of[d] = blk["well"] if blk["kind"] == "pmos" else SUBSTRATE
+            l_of[d] = blk["l_drawn"]
+    a, pe = plan["tap"]["A"], plan["tap"]["P"]
+    lines = [f"* {CELL}: LVS schematic generated by guardref.layout.sg13g2_klayout from the design netlist",
+             "* bulks: NMOS on the substrate net, each PMOS on its block's n-well; taps as the kit extracts them",
+             "* L as drawn: the kit PCell puts L on the 5 nm grid (design L off the grid differ by < 5 nm)",
+             f".subckt {CELL} " + " ".join(pins)]
+    for t in insts:
+        if abs(l_of[t.name] - t.l) > 0.0051:
+            raise GuardrefError(f"{t.name}: drawn L {l_of[t.name]} um is not the design's {t.l:g} um")
+        lines.append(f"M{t.name} {t.d} {t.g} {t.s} {well_of[t.name]} {t.model} w={t.w:.6g}u l={l_of[t.name]:.6g}u "
+                     f"ng=1 m={t.m}")
+    # taps between the same two nets are one device for the kit's LVS (it adds their A and P)
+    taps: dict[tuple[str, str, str], int] = {}
+    for blk, ch in zip(plan["blocks"], chains):
+        key = ("ptap1", ch["b"], SUBSTRATE) if blk["kind"] == "nmos" else ("ntap1", ch["b"], blk["well"])
+        taps[key] = taps.get(key, 0) + blk["taps"]
+    for k, ((model, tie, well), n) in enumerate(taps.items(), 1):
+        lines.append(f"Rtap{k} {tie} {well} {model} A={n * a:.6g} P={n * pe:.6g}")
+    lines.append(f".ends {CELL}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def plan(out_dir: Path = LAYOUT_DIR) -> dict:
+    p = paths(Path(out_dir))["plan"]
+    if not p.exists():
+        raise GuardrefError(f"{p} is missing: draw the layout first")
+    return json.loads(p.read_text())
+
+
+def bbox_area_mm2(out_dir: Path = LAYOUT_DIR) -> float:
+    """Bounding-box area of the drawn block, read back from the GDS (`out_dir`: folder or GDS)."""
+    gds = _layout_files(out_dir)["gds"]
+    if not gds.exists():
+        raise GuardrefError(f"{gds} is missing: draw the layout first")
+    code = ("import klayout.db as db\nly=db.Layout();ly.read(gds)\nb=ly.top_cell().dbbox()\n"
+            "print('BBOX', b.width(), b.height())\n")
+    script = gds.parent / "bbox.py"
+    script.write_text(code)
+    r = _run([klayout_bin(), "-zz", "-rd", f"gds={gds}", "-r", script], "bbox")
+    m = re.search(r"BBOX ([0-9.eE+-]+) ([0-9.eE+-]+)", r.stdout)
+    if not m:
+        raise GuardrefError(f"cannot read the bounding box of {gds}: {r.stderr.strip()[-300:]}")
+    return float(m.group(1)) * float(m.group(2)) * 1e-6
+
+
+# ----------------------------------------------------------------------------------- DRC
+def count_lyrdb(path: Path) -> dict[str, int]:
+    """Violations per rule in a KLayout report database."""
+    root = ET.parse(path).getroot()
+    counts: dict[str, int] = {}
+    for item in root.iter("item"):
+        cat = (item.findtext("category") or "?").strip().strip("'")
+        counts[cat] = counts.get(cat, 0) + 1
+    return counts
+
+
+def _layout_files(target) -> dict:
+    """paths() of a layout: `target` is the layout folder, its GDS, or None (the default folder)."""
+    if target is None:
+        return paths()
+    t = Path(target)
+    if t.is_dir():
+        return paths(t)
+    p = paths(t.parent)
+    p["gds"] = t
+    return p
+
+
+def drc(gds: Path | None = None, run_dir: Path | None = None, full: bool = True) -> dict:
+    """The kit's KLayout DRC (run_drc.py) without density (a block, not a tile): the full deck, or
+    with full=False the main rule tables only (--disable_extra_rules: ~20 s instead of ~70 s)."""
+    gds = _layout_files(gds)["gds"]
+    if not gds.exists():
+        raise GuardrefError(f"{gds} is missing: draw the layout first")
+    run_dir = Path(run_dir or gds.parent / "drc")
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+    runner = pdk_root() / "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
+    r = _run([kit_python(), runner, f"--path={gds.resolve()}", f"--run_dir={run_dir.resolve()}",
+              f"--topcell={CELL}", "--no_density"] + ([] if full else ["--disable_extra_rules"]), "DRC",
+             cwd=run_dir, env=klayout_env())
+    (run_dir / "run_drc.log").write_text(r.stdout + r.stderr)
+    dbs = sorted(run_dir.glob("*.lyrdb"))
+    if not dbs:
+        tail = "\n".join((r.stdout + r.stderr).strip().splitlines()[-10:])
+        raise GuardrefError(f"DRC did not write a report (exit {r.returncode}):\n{tail}")
+    by_rule: dict[str, int] = {}
+    for p in dbs:
+        for k, v in count_lyrdb(p).items():
+            by_rule[k] = by_rule.get(k, 0) + v
+    return dict(violations=sum(by_rule.values()), by_rule=by_rule, reports=[str(p) for p in dbs],
+                exit_code=r.returncode)
+
+
+# ----------------------------------------------------------------------------------- LVS
+LVS_TOLERANCE = ("none on MOS W and L in the installed deck (KLayout default compare): measured here, W +0.1 % "
+                 "and L +0.01 % both give unmatched devices; the deck sets 5 % only for inductors (w, s, d) "
+                 "and 1 % for diode A, P")
+
+
+def lvs(gds: Path | None = None, cdl: Path | None = None, run_dir: Path | None = None) -> dict:
+    """The kit's LVS (run_lvs.py, deep mode) of the layout against the CDL with taps."""
+    p = _layout_files(gds)
+    gds = p["gds"]
+    cdl = Path(cdl or p["cdl"])
+    for f in (gds, cdl):
+        if not f.exists():
+            raise GuardrefError(f"{f} is missing: draw the layout first")
+    run_dir = Path(run_dir or gds.parent / "lvs")
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+    runner = pdk_root() / "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
+    r = _run([kit_python(), runner, f"--layout={gds.resolve()}", f"--netlist={cdl.resolve()}",
+              f"--run_dir={run_dir.resolve()}", f"--topcell={CELL}", "--run_mode=deep"], "LVS", cwd=run_dir,
+             env=klayout_env())
+    out = r.stdout + r.stderr
+    (run_dir / "run_lvs.log").write_text(out)
+    m = re.findall(r"Outcome\s*[:|]?\s*(.+)", out)
+    if not m:
+        tail = "\n".join(out.strip().splitlines()[-10:])
+        raise GuardrefError(f"LVS printed no Outcome line (exit {r.returncode}):\n{tail}")
+    outcome = m[-1].strip().strip("|").strip()
+    match = bool(re.search(r"\bmatch", outcome, re.I)) and not re.search(r"mismatch|not match|fail|error", outcome, re.I)
+    ext = sorted(run_dir.glob("*.cir"))
+    return dict(match=match, outcome=outcome, tolerance=LVS_TOLERANCE, run_dir=str(run_dir),
+                extracted=str(ext[0]) if ext else None, exit_code=r.returncode)
+
+
+# ----------------------------------------------------------------------------------- PEX
+PINS = ("VDD", "VSS", "VREF", "TRIM0", "TRIM1", "TRIM2", "TRIM3")
+SETUP_PEX = ROOT / "layout" / "sg13g2" / "setup_pex_venv.sh"
+
+
+def kpex_bin() -> Path:
+    """kpex from build/venv-pex, created by layout/sg13g2/setup_pex_venv.sh if missing."""
+    exe = PEX_VENV / "bin" / "kpex"
+    r = _run(["bash", SETUP_PEX], "klayout-pex set-up", timeout=1800)
+    if r.returncode != 0 or not exe.exists():
+        raise GuardrefError(f"klayout-pex is not available ({SETUP_PEX.relative_to(ROOT)} exit {r.returncode}): "
+                            f"{(r.stdout + r.stderr).strip()[-400:]}")
+    return exe
+
+
+def wrap_pex(src: Path, dst: Path, pins=PINS) -> Path:
+    """The kpex netlist as `.subckt vref VDD VSS VREF TRIM0..TRIM3`: pins reordered by name, every
+    other port of the extracted cell (substrate `sub!`, labelled internal nets) made internal; the
+    tap devices ptap1 / ntap1 come from the kit's resistor library (cornerRES.lib res_typ)."""
+    text = src.read_text().replace("\n+", " ")
+    out, found = [], False
+    for line in text.splitlines():
+        tok = line.split()
+        if tok and tok[0].lower() == ".subckt" and tok[1] == CELL:
+            missing = [p for p in pins if p not in tok[2:]]
+            if missing:
+                raise GuardrefError(f"{src}: the extracted cell has no pin {', '.join(missing)}")
+            line = f".subckt {CELL} " + " ".join(pins)
+            found = True
+        out.append(line)
+    if not found:
+        raise GuardrefError(f"{src}: no .subckt {CELL} in the extracted netlist")
+    res_lib = pdk_root() / "ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib"
+    head = [f"* {CELL}: parasitic-extracted view (klayout-pex 2.5D, RC) of build/{KIT}/vref/layout/{CELL}.gds",
+            "* generated by guardref.layout.sg13g2_klayout.pex(); pins as the schematic netlist: " + " ".join(pins),
+            "* the substrate (sub!) and each n-well are internal nodes tied through the ptap1 / ntap1 taps",
+            f".lib {res_lib} res_typ"]
+    dst.write_text("\n".join(head + out) + "\n")
+    return dst
+
+
+def pex(gds: Path | None = None, cdl: Path | None = None, out_dir: Path = PEX_DIR) -> Path:
+    """klayout-pex (2.5D engine, RC) of the layout (`gds`: folder, GDS or None for the default)
+    -> build/sg13g2/vref/pex/vref_pex.spice, ≈2 min here."""
+    p = _layout_files(gds)
+    gds = p["gds"].resolve()
+    cdl = Path(cdl or p["cdl"]).resolve()
+    for f in (gds, cdl):
+        if not f.exists():
+            raise GuardrefError(f"{f} is missing: draw the layout first")
+    exe = kpex_bin()
+    out_dir = Path(out_dir)
+    shutil.rmtree(out_dir / "run", ignore_errors=True)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    raw = out_dir / f"{CELL}_kpex_rc.spice"
+    raw.unlink(missing_ok=True)
+    env = klayout_env()
+    env["PDK"] = "ihp-sg13g2"
+    r = _run([exe, "extract", "--pdk", "ihp-sg13g2", "--gds", gds, "--schematic", cdl, "--cell", CELL,
+              "--2.5D", "--mode", "RC", "--out-dir", out_dir / "run", "-o", raw], "PEX (kpex)", cwd=out_dir,
+             env=env, timeout=1800)
+    (out_dir / "kpex.log").write_text(r.stdout + r.stderr)
+    if r.returncode != 0 or not raw.exists():
+        tail = "\n".join((r.stdout + r.stderr).strip().splitlines()[-15:])
+        raise GuardrefError(f"kpex failed (exit {r.returncode}), log {out_dir / 'kpex.log'}:\n{tail}")
+    return wrap_pex(raw, out_dir / f"{CELL}_pex.spice")
+
+
+# ----------------------------------------------------------------------------------- planted faults
+FAULTS = ("spacing", "open", "short", "size")
+
+
+def plant_fault(kind: str, out_dir: Path, src_dir: Path = LAYOUT_DIR) -> dict:
+    """A copy of the drawn layout with one fault (see layout/sg13g2/vref/vref_fault.py): returns
+    dict(gds=..., cdl=..., report=...); the CDL is the real one (the schematic is not changed)."""
+    if kind not in FAULTS:
+        raise GuardrefError(f"unknown fault {kind!r} (one of {', '.join(FAULTS)})")
+    src = paths(Path(src_dir))
+    for f in (src["gds"], src["plan"], src["cdl"]):
+        if not f.exists():
+            raise GuardrefError(f"{f} is missing: draw the layout first")
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    gds, rep = out_dir / f"{CELL}_{kind}.gds", out_dir / f"{CELL}_{kind}.json"
+    gds.unlink(missing_ok=True)
+    r = _run([klayout_bin(), "-zz", "-rd", f"src={src['gds']}", "-rd", f"dst={gds}", "-rd", f"plan={src['plan']}",
+              "-rd", f"kind={kind}", "-rd", f"report={rep}", "-r", FAULT_SCRIPT], f"fault {kind}", env=klayout_env())
+    if r.returncode != 0 or not gds.exists():
+        raise GuardrefError(f"planting fault {kind} failed: {(r.stdout + r.stderr).strip()[-400:]}")
+    return dict(gds=gds, cdl=src["cdl"], report=json.loads(rep.read_text()))
+
+
+def op_vref(netlist: Path, corner: str | None = None, temp: float = 27.0, code: int = 0b0111) -> float:
+    """VREF (V) of a `vref` netlist (schematic or extracted) from one ngspice `op` at a corner
+    (default the kit's typical), VDD nominal, a trim code (default 0111): a quick check that an
+    extracted view simulates like the schematic, not a sign-off bench."""
+    from ..kits import load_kit
+    from ..ngspice import Deck, run_one
+    kit = load_kit(KIT)
+    corner = corner or kit.typical
+    vdd = kit.vdd_nominal
+    trims = "\n".join(f"VT{i} TRIM{i} 0 {vdd if (code >> i) & 1 else 0}" for i in range(4))
+    deck = "\n".join([
+        f"* op check of {Path(netlist).name}", kit.lib_line(corner), f".include {Path(netlist).resolve()}",
+        "XV VDD 0 VREF TRIM0 TRIM1 TRIM2 TRIM3 vref", f"VDD VDD 0 {vdd}", trims,
+        kit.data.get("bench_options", ""), ".control", f"option temp={temp}", "op",
+        "echo vref $&v(VREF) > op.txt", ".endc", ".end"])
+    res = run_one(kit, Deck(f"op_{Path(netlist).stem}", deck, ("op.txt",)))
+    return res.values("op.txt")["vref"]
+
+
+# ----------------------------------------------------------------------------------- command line
+def main(argv=None) -> int:
+    """python -m guardref.layout.sg13g2_klayout [draw|drc|lvs|pex|all] [--design PATH]"""
+    import argparse
+    ap = argparse.ArgumentParser(prog="python -m guardref.layout.sg13g2_klayout",
+                                 description="SG13G2 vref layout: draw, DRC, LVS, PEX (outputs in build/sg13g2/vref)")
+    ap.add_argument("step", choices=("draw", "drc", "lvs", "pex", "all"))
+    ap.add_argument("--design", default=str(DESIGN), help="design YAML (default: the committed design)")
+    a = ap.parse_args(argv)
+    try:
+        ok = True
+        if a.step in ("draw", "all"):
+            gds = draw(a.design)
+            pl = plan()
+            print(f"layout: {gds.relative_to(ROOT)}  {pl['width']:.2f} x {pl['height']:.2f} um = "
+                  f"{bbox_area_mm2():.5f} mm2")
+        if a.step in ("drc", "all"):
+            r = drc()
+            print(f"DRC (kit deck, no density): {r['violations']} violations {r['by_rule'] or ''}")
+            ok &= r["violations"] == 0
+        if a.step in ("lvs", "all"):
+            r = lvs()
+            print(f"LVS (kit deck, deep): {r['outcome']}")
+            ok &= r["match"]
+        if a.step in ("pex", "all"):
+            p = pex()
+            print(f"PEX: {p.relative_to(ROOT)}")
+        return 0 if ok else 1
+    except GuardrefError as e:
+        print(f"error: {e}")
+        return 2
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

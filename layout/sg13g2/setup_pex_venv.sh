@@ -1,0 +1,31 @@
+#!/usr/bin/env bash
+# Create build/venv-pex (Python >= 3.12) with klayout-pex pinned in layout/sg13g2/requirements-pex.txt.
+#
+#   usage: layout/sg13g2/setup_pex_venv.sh            (from the repository root; idempotent)
+#   env:   PEX_PYTHON  the Python >= 3.12 to build the venv from
+#                      (default: $(pyenv root)/versions/3.12.1/bin/python, else python3.12 on PATH)
+#   exit:  0 when build/venv-pex/bin/kpex runs, 2 when no suitable Python is found, else pip's status
+set -euo pipefail
+here="$(cd "$(dirname "$0")" && pwd)"
+root="$(cd "$here/../.." && pwd)"
+venv="$root/build/venv-pex"
+req="$here/requirements-pex.txt"
+stamp="$venv/.installed-$(cksum < "$req" | cut -d' ' -f1)"
+[ -x "$venv/bin/kpex" ] && [ -e "$stamp" ] && exit 0
+py="${PEX_PYTHON:-}"
+if [ -z "$py" ] && command -v pyenv >/dev/null 2>&1; then
+    cand="$(pyenv root)/versions/3.12.1/bin/python"
+    [ -x "$cand" ] && py="$cand"
+fi
+[ -z "$py" ] && py="$(command -v python3.12 || true)"
+if [ -z "$py" ] || ! "$py" -c 'import sys; sys.exit(sys.version_info < (3, 12))'; then
+    echo "error: klayout-pex needs Python >= 3.12 (set PEX_PYTHON)" >&2
+    exit 2
+fi
+rm -rf "$venv"
+"$py" -m venv "$venv"
+"$venv/bin/pip" install -q --upgrade pip
+"$venv/bin/pip" install -q -r "$req"
+"$venv/bin/kpex" --version >/dev/null
+touch "$stamp"
+echo "build/venv-pex ready: $("$venv/bin/kpex" --version)"

@@ -1,0 +1,74 @@
+"""SG13G2 `vref` layout (KLayout, kit PCells): the kit's DRC and LVS on the drawn block, and four
+planted faults built on copies of it, each of which must be caught.
+
+The layout is drawn from designs/vref/sg13g2/design.yaml into a temporary folder; the runs go two at a
+time (the full DRC deck on one worker, the rest on the other), about 2 minutes on 2 cores."""
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from guardref.layout import sg13g2_klayout as lay
+from guardref.spec import load_spec
+
+pytestmark = pytest.mark.kit
+
+
+@pytest.fixture(scope="module")
+def runs(need_kit, tmp_path_factory):
+    if not shutil.which("klayout"):
+        pytest.fail("klayout is not on PATH: the SG13G2 layout tests cannot run")
+    out = tmp_path_factory.mktemp("vref_layout_sg13g2")
+    gds = lay.draw(lay.DESIGN, out_dir=out / "layout")
+    cdl = out / "layout" / "vref.cdl"
+    faults = {k: lay.plant_fault(k, out / "faults", src_dir=out / "layout") for k in lay.FAULTS}
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        jobs = {"drc": ex.submit(lay.drc, gds, out / "drc"),
+                "drc_spacing": ex.submit(lay.drc, faults["spacing"]["gds"], out / "drc_spacing", False),
+                "lvs": ex.submit(lay.lvs, gds, cdl, out / "lvs")}
+        for k in ("open", "short", "size", "spacing"):
+            jobs[f"lvs_{k}"] = ex.submit(lay.lvs, faults[k]["gds"], cdl, out / f"lvs_{k}")
+        res = {k: f.result() for k, f in jobs.items()}
+    res["faults"] = faults
+    res["area_mm2"] = lay.bbox_area_mm2(out / "layout")
+    res["plan"] = lay.plan(out / "layout")
+    return res
+
+
+def test_drc_clean(runs):
+    r = runs["drc"]
+    assert r["violations"] == 0, f"DRC violations by rule: {r['by_rule']}"
+
+
+def test_lvs_matches(runs):
+    r = runs["lvs"]
+    assert r["match"], f"LVS: {r['outcome']} ({r['run_dir']})"
+
+
+def test_area_within_spec(runs):
+    limit = next(r for r in load_spec("vref", "sg13g2").rows if r.id == "area").limit
+    assert 0 < runs["area_mm2"] <= limit, f"bounding box {runs['area_mm2']:.5f} mm2 > {limit} mm2"
+
+
+def test_every_design_device_is_drawn(runs):
+    text, kit = lay.design_netlist(lay.DESIGN)
+    _, insts = lay.parse_subckt(text)
+    drawn = sum(sum(b["segments"]) for b in runs["plan"]["blocks"])
+    assert drawn == len(insts) and drawn > 0
+
+
+def test_spacing_fault_caught_by_drc(runs):
+    f = runs["faults"]["spacing"]["report"]
+    assert f["new_space_um"] < 0.21
+    r = runs["drc_spacing"]
+    assert r["violations"] > 0
+    assert any(k.strip("'").startswith("M2.b") for k in r["by_rule"]), r["by_rule"]
+    # the fault only narrows a space: connectivity is unchanged
+    assert runs["lvs_spacing"]["match"], runs["lvs_spacing"]["outcome"]
+
+
+@pytest.mark.parametrize("kind", ["open", "short", "size"])
+def test_lvs_fault_caught(runs, kind):
+    r = runs[f"lvs_{kind}"]
+    assert not r["match"], f"fault {kind} ({runs['faults'][kind]['report']}) not caught: {r['outcome']}"
+    assert "FAIL" in r["outcome"]

@@ -116,3 +116,50 @@ Flow: `guardref/layout/sky130_magic.py` with the Tcl of `layout/sky130/vref/`
   a labelled net keeps its plain name (`v2`, so a bench's `v(xv.v2)` still works) with the
   resistor network fanning out to `v2.t0`, `v2.n0`, ...: label every net in the layout.
 - **Planting an open**: cutting a VSS rail is no open for LVS: the p-substrate joins every p+ tap.
+
+## Learned drawing the SG13G2 layout (issue 5, KLayout 0.30.8, klayout-pex 0.6.12)
+
+Flow: `python -m guardref.layout.sg13g2_klayout all` (draw, DRC, LVS, PEX into build/sg13g2/vref);
+the generator is `layout/sg13g2/vref/vref_layout.py`, run by `klayout -zz` with
+`KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout` on a chain list made from `design.subckt()`.
+
+- **PCells** (`ly.create_cell("nmos", "SG13_dev", {"w": "3u", "l": "2u", "ng": "3"})`): `w` is the
+  total width, each of the `ng` fingers gets w/ng; the contact rows between fingers are not strapped,
+  so one PCell with ng = k is a series stack of k units with its internal nodes contacted (that is
+  how stacks are drawn here). L goes on the 5 nm grid (9.841 → 9.84, 9.736 → 9.735). The pmos PCell
+  brings its own NWell (0.31 µm) and pSD; a W below 0.3 µm gets 0.3 µm contact squares (dog-bone),
+  so measure the Activ/GatPoly boxes of a probe cell rather than assume them.
+- **ntap1 draws nBuLay** (32/0) around its Activ, and the deck derives nBuLay from any wide NWell
+  (NWell sized −1.5 then +0.5 µm): an ntap1 near a well edge gives NBL.a / NBL.b errors. Keep the
+  well ≥ 1.1 µm beyond everything in it (the tap's nBuLay then lies inside the derived one) and two
+  wells of different nets ≥ 1.5 µm apart (NBL.c: 3.2 µm between derived nBuLay).
+- **Latch-up is checked** (LU.a / LU.b: every P+ Activ in a well and N+ Activ in the substrate within
+  20 µm of a tie): tap columns on both sides of a block up to ≈ 30 µm wide, every ≤ 8 µm in y, and
+  a column between side-by-side row groups.
+- **DRC time** (`run_drc.py --no_density`, 7300 µm², 100 transistors): ≈ 72 s, of which the main
+  tables ≈ 18 s and `sg13g2_maximal.drc` ≈ 45 s; `--mp=2` splits per table and took 192 s;
+  `--run_mode=deep` no faster; `--disable_extra_rules` (main tables only, ≈ 20 s) still has M2.b.
+  Count the `<item>`s of the `.lyrdb` (exit code 1 on violations).
+- **LVS schematic with taps**: ptap1 / ntap1 are extracted as devices (TIE, WELL) only when drawn by
+  the PCells (the `sub!` / `well` text and the Substrate marker); NMOS bulks are then the substrate
+  net and each PMOS bulk its n-well net. The deck combines parallel taps and adds A and P, so the CDL
+  needs one line per (tie, well) pair with the summed area:
+  `Rtap1 VSS vsub ptap1 A=1.64268e-11 P=8.424e-05`. Then `run_lvs.py --run_mode=deep` ≈ 12 s;
+  read the `Outcome` line (exit code 0 even on FAIL).
+- **No W/L tolerance for MOS in this deck**: measured here, a schematic unit with W +0.1 % or L +0.01 %
+  (9.841 against a drawn 9.84) is unmatched. The 5 % in `custom_devices.lvs` is for inductors
+  (w, s, d), 1 % for diode A, P. So the CDL carries the drawn (grid) L; the design L is ≤ 5 nm away.
+- **Net labels**: Metal2 text (10/25) on every trunk names the internal nets (`v2`, `t8_ser`, ...);
+  they show up as extra ports of the extracted `.SUBCKT`, LVS still passes, and the kpex netlist
+  keeps the names.
+- **klayout-pex** (Python ≥ 3.12 venv from `layout/sg13g2/setup_pex_venv.sh`, pins in
+  `layout/sg13g2/requirements-pex.txt`): `kpex extract --pdk ihp-sg13g2 --gds X.gds --schematic X.cdl
+  --cell vref --2.5D --mode RC --out-dir D -o X.spice` took ≈ 2 min on this block (≈ 3800 R,
+  10400 C, 290 devices with the taps), not 4 s. It runs its own LVS deck
+  (`libs.tech/kpex/sg13g2.lvs`), which prints "Netlists don't match" (no tap combination) and
+  extracts anyway. Its `.SUBCKT` has the labelled nets and `sub!` as ports in label order: rename to
+  `.subckt vref VDD VSS VREF TRIM0..TRIM3` (the rest become internal). Devices come out unit by unit
+  as `X… sg13_lv_nmos w= l= as= ad= ps= pd=`; the taps as `X… tie well ptap1` / `ntap1`, which need
+  the kit's `.lib …/cornerRES.lib res_typ` (262.8 Ω subckts). Wells have no sheet resistance.
+- **Extracted against schematic**: VREF at mos_tt, 27 °C, 1.2 V, code 0111: 456.774 mV
+  schematic, 456.777 mV extracted. One `op` on the extracted netlist takes ≈ 20 s (1 s schematic).
