@@ -3,13 +3,14 @@
 
 KIT    ?= sky130
 FORM   ?= full
+PEX_FORM ?= short
 PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
 STAMP  := $(VENV)/.installed-$(shell cat requirements.txt | cksum | cut -d' ' -f1)
 
 .DEFAULT_GOAL := help
-.PHONY: help venv tools kitinfo extract size optimise accept signoff confirm layout run test unit clean
+.PHONY: help venv tools kitinfo extract size optimise accept signoff confirm layout pex run test unit clean
 
 help: ## list the targets (this text)
 	@echo "guardref-tile — KIT=$(KIT) (sky130 | sg13g2)"
@@ -27,6 +28,7 @@ venv: $(STAMP) ## create .venv with the pinned Python packages of requirements.t
 tools: ## check that ngspice and the kits (PDK_ROOT) are there
 	@command -v ngspice >/dev/null || { echo "error: ngspice not on PATH"; exit 2; }
 	@test -n "$$PDK_ROOT" || { echo "error: \$$PDK_ROOT is not set (the folder holding sky130A and ihp-sg13g2)"; exit 2; }
+	@for t in magic netgen klayout; do command -v $$t >/dev/null || { echo "error: $$t not on PATH (layout, DRC, LVS)"; exit 2; }; done
 	@ngspice -v 2>/dev/null | grep -m1 -o "ngspice-[0-9]*" ; echo "PDK_ROOT=$$PDK_ROOT"
 
 kitinfo: venv ## what the project reads from KIT (models, corners, devices)
@@ -53,10 +55,16 @@ confirm: venv tools ## tt/27 C benches of the committed design against the hand 
 layout: venv tools ## vref layout of KIT from its design: draw, DRC, LVS, PEX -> build/KIT/vref/layout|pex
 	$(PY) -m guardref.layout.$(if $(filter sg13g2,$(KIT)),sg13g2_klayout,sky130_magic) all
 
-run: venv tools ## the main job for KIT: extract, hand sizing, confirm, sign-off (full form), datasheet
+pex: venv tools ## layout of KIT, then the benches (PEX_FORM, default short) on its R+C netlist -> build/KIT/vref/pex
+	$(PY) -m guardref pex --kit $(KIT) --form $(PEX_FORM)
+
+# run: a failing post-layout row does not stop the sign-off (the '-'): the datasheet shows both views
+# and `signoff` then fails on either
+run: venv tools ## the main job for KIT: extract, hand sizing, confirm, layout + post-layout, sign-off (full form), datasheet
 	$(PY) -m guardref extract --kit $(KIT)
 	$(PY) -m guardref size --kit $(KIT)
 	$(PY) -m guardref confirm --kit $(KIT)
+	-$(PY) -m guardref pex --kit $(KIT) --form $(PEX_FORM)
 	$(PY) -m guardref signoff --kit $(KIT) --form full
 
 unit: venv ## the unit tests alone (no kit needed)

@@ -16,6 +16,7 @@ def main(argv=None) -> int:
                         ("optimise", "Optuna (and a random-search baseline) minimise gate area subject to the spec"),
                         ("accept", "make the optimiser's best design the committed one"),
                         ("signoff", "every bench over the corners and Monte Carlo; results.json and datasheet"),
+                        ("pex", "layout (draw, DRC, LVS, R+C extraction) and the benches on the extracted netlist"),
                         ("kitinfo", "what the project reads from a kit")):
         p = sub.add_parser(name, help=help_)
         p.add_argument("--kit", default="sky130")
@@ -24,8 +25,9 @@ def main(argv=None) -> int:
         if name == "optimise":
             p.add_argument("--trials", type=int, help="evaluations per search (default: designs/vref/search.yaml)")
             p.add_argument("--no-baseline", action="store_true", help="skip the random-search baseline")
-        if name == "signoff":
+        if name in ("signoff", "pex"):
             p.add_argument("--form", default="short", help="short (CI: typical and two extreme corners) or full")
+        if name == "signoff":
             p.add_argument("--design", help="a design.yaml to sign off instead of the committed one")
     args = ap.parse_args(argv)
     try:
@@ -50,9 +52,23 @@ def main(argv=None) -> int:
         elif args.cmd == "signoff":
             from pathlib import Path
             from .flows import signoff_flow
+            from .datasheet import pex_rows
+            from .flows import design_yaml
             out = signoff_flow(args.kit, args.form, Path(args.design).resolve() if args.design else None)
             if not all(r["pass"] for r in out["rows"]):
                 print("error: the design fails the rows marked FAIL above", file=sys.stderr)
+                return 1
+            # the committed design's verdict includes its post-layout view when one was built from it
+            px = None if args.design else pex_rows(args.kit, design_yaml(args.kit))
+            if px and not all(r["pass"] for r in px[0]):
+                print("error: the post-layout view fails: " + ", ".join(r["id"] for r in px[0] if not r["pass"])
+                      + f" (build/{args.kit}/vref/pex/results.json)", file=sys.stderr)
+                return 1
+        elif args.cmd == "pex":
+            from .flows import pex_flow
+            out = pex_flow(args.kit, args.form)
+            if not all(r["pass"] for r in out["rows"]):
+                print("error: the layout fails the rows marked FAIL above", file=sys.stderr)
                 return 1
         elif args.cmd == "confirm":
             from .flows import confirm_flow

@@ -36,7 +36,7 @@ def pytest_terminal_summary(terminalreporter):
     """Every spec row the run measured, with the brief's figure beside the limit in force."""
     import json
     from guardref.datasheet import table_text
-    for path in sorted((ROOT / "build").glob("*/*/sch/results.json")):
+    for path in sorted([*(ROOT / "build").glob("*/*/sch/results.json"), *(ROOT / "build").glob("*/*/pex/results.json")]):
         data = json.loads(path.read_text())
         rows = [dict(id=r["id"], kind=r["kind"], brief=r["brief_limit"], limit=r["limit"], measured=r["worst"],
                      unit=r["unit"], corner=r["corner"], **{"pass": r["pass"]}) for r in data["rows"]]

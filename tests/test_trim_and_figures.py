@@ -135,3 +135,24 @@ def test_optimiser_places_each_bit_on_the_element_search_yaml_names():
     with pytest.raises(GuardrefError, match="LSB"):
         optimise.build(Kit, dict(space, bits=[["T8", "parallel"], ["T7", "parallel"], ["T7", "series"],
                                               ["T8", "series"]]), p, 7)
+
+
+def test_extracted_netlist_reduction_keeps_what_matters():
+    """guardref/layout/reduce.py: resistors below the threshold shorted, parallel fingers merged
+    into m, large resistors and every capacitor between distinct nodes kept, taps renamed."""
+    from guardref.layout.reduce import reduce_netlist, value
+    assert value("0.3k") == 300 and value("1.5meg") == 1.5e6 and value("2e-6") == 2e-6 and value("17") == 17
+    text, n = reduce_netlist((CASES / "pex_small.spice").read_text(), r_min=1e3)
+    assert n == dict(r_in=5, r_out=2, c_in=2, c_out=1, x_in=2, x_out=2)
+    lines = text.splitlines()
+    # R4 (1.5 Mohm) keeps finger 2's source apart: the fingers stay two devices, each m=1
+    assert any(l.startswith("R4 S.t1 S ") or l.startswith("R4 S S.t1 ") for l in lines)
+    assert any(l.startswith("R5 G C ") for l in lines)
+    assert sum(1 for l in lines if l.startswith("XR")) == 2
+    assert any(l.startswith("X3 S.t1 B ptap") for l in lines)
+    text2, n2 = reduce_netlist((CASES / "pex_small.spice").read_text(), r_min=1e7)
+    assert n2["x_out"] == 1 and n2["r_out"] == 0
+    merged = next(l for l in text2.splitlines() if l.startswith("XR1"))
+    assert merged.split()[1:6] == ["A", "C", "S", "B", "nch"] and merged.endswith("m=2")   # G joined pin C
+    assert "ad=0.6" in merged and "ps=2.5" in merged          # mean diffusion of the two fingers
+    assert any(l.startswith("X3 S B ptap") for l in text2.splitlines())

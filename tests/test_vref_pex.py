@@ -1,0 +1,40 @@
+"""Post-layout sign-off of `vref` (issues 4 and 5): the committed design's layout is drawn, checked
+(DRC on the kit's full deck, LVS with pins and sizes), extracted with R and C, and the short form of
+every bench runs on the extracted netlist: typical and the two extreme corners plus the fixed-seed
+Monte Carlo, each figure against spec/vref.yaml; area from the layout's bounding box.
+The planted layout faults are in tests/test_vref_layout_<kit>.py. Needs $PDK_ROOT, ngspice and the
+kit's layout tools."""
+import json
+from pathlib import Path
+
+import pytest
+import yaml
+
+from guardref.flows import pex_flow
+from guardref.spec import load_spec
+
+pytestmark = pytest.mark.kit
+OPEN_ROWS = yaml.safe_load((Path(__file__).parent / "cases" / "vref_open_rows.yaml").read_text()) or {}
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_post_layout_rows_at_typical_extremes_and_monte_carlo(kit, need_kit):
+    """DRC 0, LVS match with no property errors, and every spec row after extraction; the rows the
+    schematic does not meet yet (tests/cases/vref_open_rows.yaml, `<kit>_pex` if the layout differs)
+    are the only ones allowed to fail, and they must still fail."""
+    out = pex_flow(kit, "short")
+    rows = {r["id"]: r for r in out["rows"]}
+    for rid in ("drc_errors", "lvs_match", "lvs_property_errors"):
+        assert rows[rid]["pass"], f"{rid}: {rows[rid]['measured']} ({rows[rid]['corner']})"
+    spec = load_spec("vref", kit)
+    assert [r.id for r in spec.rows] == [r["id"] for r in out["rows"]][:len(spec.rows)], "a spec row has no result"
+    assert rows["area"]["corner"] == "layout bounding box"
+    data = json.loads(out["results"].read_text())
+    assert data["view"] == "pex" and data["netlist"].endswith("_pex_bench.spice"), "benches ran on the schematic"
+    assert data["reduction"]["vref_max_diff_mV"] <= 1.0
+    failing = {k: f"{k}: {r['measured']} vs {r['limit']} at {r['corner']}" for k, r in rows.items() if not r["pass"]}
+    declared = set(OPEN_ROWS.get(f"{kit}_pex", OPEN_ROWS.get(kit)) or {})
+    unexpected = [failing[k] for k in failing if k not in declared]
+    assert not unexpected, "post-layout rows out of spec:\n" + "\n".join(unexpected)
+    now_passing = sorted(declared - set(failing))
+    assert not now_passing, f"rows listed open now pass after extraction: {now_passing}; update the list"
