@@ -32,6 +32,11 @@ from .topology import Size
 
 SEARCH = ROOT / "designs" / "vref" / "search.yaml"
 PENALTY = 1e5            # um^2 of area per unit of relative constraint violation
+# a row of the brief's own table (TC, line, PSRR, current, area) weighs this much more than a row
+# the project added at milestone 1 (VREF window, trim range/steps, trimmed error): a feasible
+# design beats every infeasible one anyway; when none is feasible, the brief's rows are the
+# contract and the project's own rows give way first
+BRIEF_WEIGHT = 10.0
 QUICK_TIMEOUT = 240      # s for one corner's deck of a trial
 # bit k -> (device, mode), LSB first: the milestone order; search.yaml may set its own
 DEFAULT_BITS = [("T8", "series"), ("T8", "parallel"), ("T7", "series"), ("T7", "parallel")]
@@ -141,13 +146,14 @@ def quick_figures(kit: Kit, spec: Spec, dz: Design, folder: Path) -> Quick:
         if r.id not in f:
             continue
         x = f[r.id]
+        w = BRIEF_WEIGHT if r.brief is not None else 1.0
         if r.kind == "max":
-            viol += max(0.0, x - r.limit) / max(abs(r.limit), 1.0)
+            viol += w * max(0.0, x - r.limit) / max(abs(r.limit), 1.0)
         elif r.kind == "min":
-            viol += max(0.0, r.limit - x) / abs(r.limit)
+            viol += w * max(0.0, r.limit - x) / abs(r.limit)
         elif r.kind == "range":
             lo_, hi_ = r.limit
-            viol += max(0.0, lo_ - x, x - hi_) / (hi_ - lo_)
+            viol += w * max(0.0, lo_ - x, x - hi_) / (hi_ - lo_)
     return Quick(f, viol, dz.gate_area)
 
 
@@ -181,7 +187,7 @@ def run_study(kit: Kit, spec: Spec, trials: int | None = None, sampler: str = "t
     folder.mkdir(parents=True, exist_ok=True)
     storage = f"sqlite:///{folder / 'study.db'}"
     samp = (optuna.samplers.TPESampler(seed=seed, multivariate=True, n_startup_trials=10)
-            if sampler != "random" else optuna.samplers.RandomSampler(seed=seed))
+            if sampler != "random" else optuna.samplers.RandomSampler(seed=seed + 1))   # not TPE's start-up draws
     study = optuna.create_study(study_name=f"vref_{kit.name}_{sampler}", storage=storage, sampler=samp,
                                 direction="minimize", load_if_exists=True)
     if sampler != "random" and len(study.trials) == 0:
