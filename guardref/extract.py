@@ -187,6 +187,32 @@ def extract(kit: Kit, spec_temps, corners: list[str] | None = None) -> dict[str,
     return out
 
 
+def pmos_tables(kit: Kit, corner: str, temp: float, geoms: dict[str, tuple[float, float]]) -> dict:
+    """Per-square saturation current of diode-connected PMOS of other unit geometries (name ->
+    (W, L) um) at one corner and temperature, on the grid of the main tables: for devices built of
+    a unit other than the kit's (the narrow-width threshold shift makes the kit unit's table wrong
+    for them by tens of millivolts). {name: (vsg grid, J per square)}."""
+    vnom = kit.vdd_nominal
+    lines = [f"* pmos unit tables, {kit.name} {corner}", kit.lib_line(corner)]
+    names = sorted(geoms)
+    for i, n in enumerate(names):
+        w, l = geoms[n]
+        lines += [f"VSG{i} 0 d{i} 0", kit.instance(f"P{i}", "pmos", f"d{i}", f"d{i}", "0", "0", w, l)]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "set noaskquit", f"option temp={temp}"]
+    for i, n in enumerate(names):
+        lines += [f"dc VSG{i} 0 {vnom * 1.15:.3f} {VSTEP}", f"let idp = abs(i(VSG{i}))", f"wrdata u{i}.txt idp",
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    res = run_many(kit, [Deck(f"units_{corner}", "\n".join(lines) + "\n", tuple(f"u{i}.txt" for i in range(len(names))))],
+                   progress=False)[0]
+    out = {}
+    for i, n in enumerate(names):
+        tab = res.table(f"u{i}.txt")
+        w, l = geoms[n]
+        out[n] = (np.array(tab["v-sweep"]), np.abs(tab["idp"]) / (w / l))
+    return out
+
+
 def save(kit: Kit, params: dict[str, DeviceParams]):
     folder = BUILD / kit.name / "devices"
     folder.mkdir(parents=True, exist_ok=True)

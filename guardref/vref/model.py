@@ -113,7 +113,7 @@ class SquareLawDevices:
         vov = max(vgs - self._vt(vsb), 0.0)
         return 0.5 * self.p.kpn * wl * vov * vov
 
-    def pmos_sat(self, vsg, wl):
+    def pmos_sat(self, vsg, wl, name: str | None = None):   # one table: name unused
         vov = max(vsg - self.p.vtp, 0.0)
         return 0.5 * self.p.kpp * wl * vov * vov
 
@@ -130,8 +130,11 @@ class TableDevices:
     drain sweeps with the gate at VDD. Temperatures between extraction points are interpolated.
     """
 
-    def __init__(self, dev, temp: float):
+    def __init__(self, dev, temp: float, own_pmos: dict | None = None):
+        """own_pmos: {device: (vsg grid, J per square)} for devices of another unit (extract.pmos_tables)."""
         from ..extract import VSB_POINTS
+        self.own_pmos = {k: (np.asarray(g), np.log(np.maximum(np.asarray(j), 1e-30))) for k, (g, j) in
+                         (own_pmos or {}).items()}
         temps = np.array(dev.temps)
         i = int(np.clip(np.searchsorted(temps, temp) - 1, 0, len(temps) - 2))
         w = (temp - temps[i]) / (temps[i + 1] - temps[i])
@@ -156,7 +159,11 @@ class TableDevices:
         b = np.interp(vgs, self.vgs, self.ljn[k + 1])
         return wl * math.exp((1 - f) * a + f * b)
 
-    def pmos_sat(self, vsg, wl):
+    def pmos_sat(self, vsg, wl, name: str | None = None):
+        """name: a device with its own unit table (own_pmos), else the kit unit's."""
+        if name in self.own_pmos:
+            grid, lj = self.own_pmos[name]
+            return wl * math.exp(np.interp(vsg, grid, lj))
         return wl * math.exp(np.interp(vsg, self.vgs, self.ljp))
 
     def nmos_triode(self, vgs, vds, wl):
@@ -178,10 +185,10 @@ def solve_chain(devs, wl: dict[str, float], vdd: float) -> dict:
         return brentq(f, eps, vdd - eps, xtol=1e-9)
     v2_ = root(lambda v: devs.nmos_triode(vdd, v, wl["T1"]) - devs.nmos_sat(vdd - v, v, wl["T2"]))
     v3_ = root(lambda v: devs.nmos_sat(v2_, 0.0, wl["T3"]) - devs.nmos_sat(vdd - v, v, wl["T4"]))
-    v4_ = root(lambda v: devs.pmos_sat(vdd - v3_, wl["T5"]) - devs.pmos_sat(v, wl["T6"]))
-    vr = root(lambda v: devs.pmos_sat(vdd - v4_, wl["T8"]) - devs.pmos_sat(v, wl["T7"]))
+    v4_ = root(lambda v: devs.pmos_sat(vdd - v3_, wl["T5"], "T5") - devs.pmos_sat(v, wl["T6"], "T6"))
+    vr = root(lambda v: devs.pmos_sat(vdd - v4_, wl["T8"], "T8") - devs.pmos_sat(v, wl["T7"], "T7"))
     i = [devs.nmos_triode(vdd, v2_, wl["T1"]), devs.nmos_sat(v2_, 0.0, wl["T3"]),
-         devs.pmos_sat(vdd - v3_, wl["T5"]), devs.pmos_sat(vr, wl["T7"])]
+         devs.pmos_sat(vdd - v3_, wl["T5"], "T5"), devs.pmos_sat(vr, wl["T7"], "T7")]
     return dict(v2=v2_, v3=v3_, v4=v4_, vref=vr, i_branch=i, i_total=sum(i))
 
 
