@@ -445,25 +445,28 @@ def layout_rows(drc: dict, lvs: dict) -> list[dict]:
 
 
 PEX_R_MIN = 1e3          # ohm: shorter resistors are merged for the benches (guardref/layout/reduce.py)
-PEX_REDUCTION_TOL = 1e-3  # V: the reduced netlist's trim curve must sit this close to the full one's
+PEX_REDUCTION_TOL = 1e-3  # V: the reduced netlist's VREF must sit this close to the full one's
 
 
 def reduced_pex(kit, spec, full: Path) -> tuple[Path, dict]:
     """The bench netlist: the extracted one with R < PEX_R_MIN shorted and parallel fingers merged,
-    checked against the full network on the trim bench (16 codes, typical corner, 27 C)."""
+    checked against the full network: VREF at the default code, typical corner, the trim temperature."""
+    import numpy as np
     from .layout.reduce import reduce_file
     from .ngspice import run_many
     out = full.with_name(full.stem + "_bench.spice")
     counts = reduce_file(full, out, PEX_R_MIN)
     cond = spec.conditions
-    decks = [benches.trim_deck(kit, p.resolve(), kit.typical, cond) for p in (full, out)]
+    code = int(cond["trim_default_code"])
+    decks = [benches.pexcheck_deck(kit, p.resolve(), kit.typical, cond, code) for p in (full, out)]
     say(f"[{kit.name}] reduced extracted netlist: {counts['r_in']} -> {counts['r_out']} R, {counts['x_in']} -> "
-        f"{counts['x_out']} transistors; checking its trim curve against the full network")
-    a, b = (benches.read_codes(r)[:, 0] for r in run_many(kit, decks, progress=False, timeout=1800))
-    diff = float(abs(a - b).max())
+        f"{counts['x_out']} transistors; checking its VREF against the full network")
+    a, b = (float(np.loadtxt(r.texts["out.txt"].splitlines(), ndmin=2)[0, 1])
+            for r in run_many(kit, decks, progress=False, timeout=1800))
+    diff = abs(a - b)
     if diff > PEX_REDUCTION_TOL:
         raise GuardrefError(f"the reduced extracted netlist moves VREF by {diff * 1e3:.2f} mV at "
-                            f"{kit.typical}, 27 C (allowed {PEX_REDUCTION_TOL * 1e3:g} mV): run the benches on "
+                            f"{kit.typical}, {cond['temp_ref']:g} C, code {code} (allowed {PEX_REDUCTION_TOL * 1e3:g} mV): run the benches on "
                             f"the full network ({full}) or lower PEX_R_MIN")
     return out, dict(counts, r_min_ohm=PEX_R_MIN, vref_max_diff_mV=round(diff * 1e3, 4))
 

@@ -185,3 +185,9 @@ def read_op(res: Result) -> dict:
         out["devices"][dev.name] = dict(id=abs(row[f"id_{n}"]), vth=abs(row[f"vth_{n}"]),
                                         vdsat=abs(row[f"vdsat_{n}"]))
     return out
+
+
+def pexcheck_deck(kit, dut, corner, cond, code) -> Deck:
+    v = kit.vdd_nominal
+    text = _fill("vref_tb-pexcheck.sp", kit, corner, dut, code, vdd=v, temp=cond["temp_ref"])
+    return Deck(f"pexcheck_{Path(dut).stem}_{corner}", text, ("out.txt",))

@@ -379,3 +379,38 @@ sf is that of a failing branch, not of the threshold difference. The optimiser's
 k_r (designs/vref/search.yaml) move V2 and V3 for this; the trade is with line regulation.
 (iv) Cost: a SKY130 deck costs ≈5 s of model loading, so the optimiser reads every corner's five
 (temperature, supply) points and all 16 codes in one deck.
+
+## 12. SKY130, second sign-off pass: narrow units, the trim on T8, and what still fails
+
+The first sign-off design missed TC, line regulation, PSRR and start-up. Simulation showed three
+causes, each with its remedy (figures: short form, `docs/toolchain_notes.md`):
+
+- **Line regulation is T8's drain-induced barrier lowering.** T8's VSD = VDD − VREF follows the
+  supply one for one, and in weak inversion a DIBL coefficient η moves VREF by about η·ΔVDD. T8
+  units of 0.67 µm: 6–9 %/V; units of 1 µm and more: 0.3–2.5 %/V.
+- **Start-up is T7's gate area on VREF.** The analysis of §9 took VREF's node as T7/T8 drains
+  (~0.1 pF). But T7's gate is at VSS and its well at VREF, so its whole gate area, trim groups
+  included (switched in or not), hangs on VREF: with a 10× T7-width element ≈ 1000 µm², ≈ 1.8 pF,
+  charged by branch 4's 0.4 nA (tt, −20 °C): milliseconds. The large trim factors now sit on T8
+  (its gate is V4, driven by branch 3's microamperes; `designs/vref/search.yaml: bits`), T7 is built
+  of 0.42 × 2 µm units, and branch 4 runs on the narrow-width threshold shift: T7 and T8 of one
+  0.42 µm unit width carry ~30× the current of a 2 µm unit at the same V3 (both shift together, so
+  VREF keeps its threshold difference). Start-up 47 µs at sf, −20 °C.
+- **Mismatch** came mostly from T1..T6: 30 % longer channels (k_len 1.3) took the Monte Carlo 3σ
+  from 3.46 % to 2.40 %.
+
+With these, every row of the brief holds at typical and the two extreme corners (TC 175 ppm/°C at
+fs, 1.62 V; line 2.5 %/V; PSRR 38 dB; Iq 3.7 µA; 0.0015 mm² of gate).
+
+**What does not hold: the trim rows.** In weak inversion a step of ln K moves VREF by n·Ut, the
+same at every corner. At the fast-P corner (fs: |VTP| ≈ 0.85 V for the narrow unit at 27 °C)
+VREF at the low codes (0.95–1.0 V) is above T7's threshold and the step grows toward the
+strong-inversion Vov/2 per e-fold: 3.8–4.5 % at fs for the steps that are 1.6–2.0 % at tt. The
+range row (≥ 22 % at every corner, set by sf where the steps are smallest) and the step row
+(≤ 2.2 % at every corner) then ask for a ratio of the largest fs step to the mean sf step of at
+most 1.5; the simulated ratio is ≈ 3. Inside a corner, the four elements are near binary after
+the corrections c1..c3 (0.8–2.3 % at tt), and mismatch moves a Monte Carlo sample's trim point
+onto the largest step (trimmed error 1.9 %, 3σ after trim 2.2 %). A trim in T7/T8 that kept T7 in
+weak inversion at fs would need VREF ≈ 0.1 V lower at every code, below the VREF window (§10);
+a trim that is linear in VREF rather than in ln K would need elements that compensate n, which
+binary multiplying elements cannot. These rows stay open (`tests/cases/vref_open_rows.yaml`).
