@@ -13,3 +13,8 @@ sg13g2:
   line_reg: "38.3 %/V at mos_ss, 80 C (limit 30)"
   psrr_dc: "14.8 dB at mos_ss (limit 15): follows from line regulation"
   trim_step_max: "4.33 % at mos_ff (limit 2.8): T7/T8 in strong inversion, VREF moves with sqrt(K), not ln K"
+# post-layout (tests/test_vref_pex.py), where it differs from the schematic's list
+sky130_pex:
+  trim_step_max: "4.45 % at fs (limit 2.2): as in the schematic"
+  startup: "554 us at sf, -20 C, 1 ms ramp (limit 100; schematic 47 us): the drains of T8's 10x parallel trim group (614 narrow stacks) sit on VREF, about a picofarad of junction and wiring the schematic (no diffusion areas) does not have, charged by branch 4's nanoamperes; the fix is to move that factor onto T8's length (its units then hang off internal nodes)"
+  mc_3sigma_trimmed: "1.99 % (limit 1.5): the uneven steps, as in the schematic"

@@ -75,7 +75,11 @@ device) that the checks catch (`tests/test_vref_layout_<kit>.py`). `python -m gu
 `build/<kit>/vref/pex/results.json` with DRC, LVS and bounding-box area rows; the datasheet shows
 it beside the schematic column. The extracted netlist is reduced for the benches (resistors under
 1 kΩ shorted, parallel fingers merged; `guardref/layout/reduce.py`) and each run checks the
-reduced against the full network (VREF at the default code, typical corner, within 1 mV). Not done yet: common-centroid placement of
+reduced against the full network (VREF at the default code, typical corner, within 1 mV). After
+extraction SKY130 keeps every brief row but its **start-up fails** (554 µs at sf, −20 °C; 47 µs in
+the schematic, which has no diffusion areas): the drains of T8's 10× parallel trim group load VREF
+(`tests/cases/vref_open_rows.yaml: sky130_pex`). SG13G2's post-layout rows equal its schematic's.
+Not done yet: common-centroid placement of
 matched devices. The pump and the tile (issues 6–8) follow.
 
 Useful targets: `make optimise KIT=…` (resumable Optuna study in `build/<kit>/vref/optimise/`),
