@@ -163,3 +163,23 @@ the generator is `layout/sg13g2/vref/vref_layout.py`, run by `klayout -zz` with
   the kit's `.lib …/cornerRES.lib res_typ` (262.8 Ω subckts). Wells have no sheet resistance.
 - **Extracted against schematic**: VREF at mos_tt, 27 °C, 1.2 V, code 0111: 456.774 mV
   schematic, 456.777 mV extracted. One `op` on the extracted netlist takes ≈ 20 s (1 s schematic).
+
+## Learned running the benches on extracted netlists (issues 4 and 5)
+- **Size of the extracted `vref`**: SKY130 (Magic, flattened, `extresist`) 1912 transistors (every
+  finger an instance), 11880 R from 0.02 Ω to 1.6 MΩ, 11983 C; SG13G2 (klayout-pex 2.5D) 208
+  transistors, 4070 R (all below 1 kΩ), 11625 C.
+- **ngspice and large resistor networks**: one operating point of the full SKY130 network took
+  342 s with the default sparse solver and 31 s with `.option klu`; a temperature sweep of 21
+  points took 337 s (KLU: 96 s) against 5 s for the schematic.
+- **Reduction for the benches** (`guardref/layout/reduce.py`): shorting resistors under 1 kΩ and
+  merging the fingers that then share all four nodes into one instance with m brings SKY130 to
+  21 R and 70 transistors (SG13G2: 0 R, 100 transistors) and the benches to schematic speed;
+  VREF moves 0.12 mV (SKY130) and 0.15 mV (SG13G2) against the full network at the typical corner.
+  A tap subcircuit (SG13G2 `ptap1`/`ntap1`, two nodes) must be renamed onto the merged nodes too:
+  left alone, every n-well floated and VREF moved 21 mV.
+- **Junction capacitance is not in the schematic**: the generated netlists carry no `ad/as/pd/ps`,
+  so BSIM4 sees no drain/source junctions; the extracted SKY130 netlist has them, and VREF's node
+  (the drains of 614 narrow T8 stacks) took start-up from 47 µs to 554 µs.
+- **SG13G2 transients**: a 1 µs supply ramp stopped with "timestep too small" at mos_ff, −20 °C
+  (schematic, node v2) under the trapezoidal rule; `method=gear` ran it. The extracted netlist
+  still stopped at mos_tt, −20 °C (a T5/T6 stack node) until `reltol=1e-4`.
