@@ -16,5 +16,5 @@ sg13g2:
 # post-layout (tests/test_vref_pex.py), where it differs from the schematic's list
 sky130_pex:
   trim_step_max: "4.45 % at fs (limit 2.2): as in the schematic"
-  startup: "554 us at sf, -20 C, 1 ms ramp (limit 100; schematic 47 us): the drains of T8's 10x parallel trim group (614 narrow stacks) sit on VREF, about a picofarad of junction and wiring the schematic (no diffusion areas) does not have, charged by branch 4's nanoamperes; the fix is to move that factor onto T8's length (its units then hang off internal nodes)"
+  startup: "554 us at sf, -20 C, 1 ms ramp (limit 100; schematic 47 us): VREF carries 0.31 pF of extracted wiring plus the drain junctions of 462 narrow T8 stacks (the schematic netlist has no diffusion areas), about ten times the schematic node, charged by branch 4 alone (nA at sf, -20 C); per stack, drain capacitance and current both scale with the stack count, so only more branch-4 current per stack (V3 against |VTP|) or a compact T8 fixes it"
   mc_3sigma_trimmed: "1.99 % (limit 1.5): the uneven steps, as in the schematic"

@@ -77,7 +77,7 @@ it beside the schematic column. The extracted netlist is reduced for the benches
 1 kΩ shorted, parallel fingers merged; `guardref/layout/reduce.py`) and each run checks the
 reduced against the full network (VREF at the default code, typical corner, within 1 mV). After
 extraction SKY130 keeps every brief row but its **start-up fails** (554 µs at sf, −20 °C; 47 µs in
-the schematic, which has no diffusion areas): the drains of T8's 10× parallel trim group load VREF
+the schematic, which has no diffusion areas): 0.31 pF of VREF wiring plus T8's drain junctions
 (`tests/cases/vref_open_rows.yaml: sky130_pex`). SG13G2's post-layout rows equal its schematic's.
 Not done yet: common-centroid placement of
 matched devices. The pump and the tile (issues 6–8) follow.

@@ -178,8 +178,8 @@ the generator is `layout/sg13g2/vref/vref_layout.py`, run by `klayout -zz` with
   A tap subcircuit (SG13G2 `ptap1`/`ntap1`, two nodes) must be renamed onto the merged nodes too:
   left alone, every n-well floated and VREF moved 21 mV.
 - **Junction capacitance is not in the schematic**: the generated netlists carry no `ad/as/pd/ps`,
-  so BSIM4 sees no drain/source junctions; the extracted SKY130 netlist has them, and VREF's node
-  (the drains of 614 narrow T8 stacks) took start-up from 47 µs to 554 µs.
+  so BSIM4 sees no drain/source junctions; the extracted SKY130 netlist has them and 0.31 pF of
+  VREF wiring (462 narrow T8 stacks end on VREF): start-up went from 47 µs to 554 µs.
 - **SG13G2 transients**: a 1 µs supply ramp stopped with "timestep too small" at mos_ff, −20 °C
   (schematic, node v2) under the trapezoidal rule; `method=gear` ran it. The extracted netlist
   still stopped at mos_tt, −20 °C (a T5/T6 stack node) until `reltol=1e-4`.
