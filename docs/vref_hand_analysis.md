@@ -414,3 +414,10 @@ onto the largest step (trimmed error 1.9 %, 3σ after trim 2.2 %). A trim in T7/
 weak inversion at fs would need VREF ≈ 0.1 V lower at every code, below the VREF window (§10);
 a trim that is linear in VREF rather than in ln K would need elements that compensate n, which
 binary multiplying elements cannot. These rows stay open (`tests/cases/vref_open_rows.yaml`).
+
+**After extraction the start-up fails again.** The schematic netlist carries no diffusion areas,
+so VREF's node there is T7's gate and little else (47 µs). The extracted SKY130 layout adds
+0.31 pF of VREF wiring and the drain junctions of the 462 narrow T8 stacks that end on VREF:
+554 µs at sf, −20 °C. Per stack, drain capacitance and current scale together, so more stacks do
+not help; the remedies are more branch-4 current per stack (V3 nearer |VTP|, which §5.2 trades
+against TC) or a more compact T8 and VREF route. Open for the next pass.
