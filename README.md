@@ -62,6 +62,12 @@ and fails if a listed row starts to pass):
 | start-up | 47 µs at sf, −20 °C (100) | 84 µs (100) |
 | Monte Carlo 3σ before / after trim | 2.40 % / **2.16 %** (3 / 1.5) | 0.37 % / 1.66 % (3 / 2) |
 
+The full form (`make run`: all five corners, 200 Monte Carlo samples at each; the datasheets) keeps every
+brief row on SKY130 (TC 175 ppm/°C, line 2.5 %/V, PSRR 38 dB, Iq 3.7 µA) and adds failures from the
+Monte Carlo at the other corners: SKY130 3σ 3.22 % at sf (3), a sample's trim range 19.6 % at sf
+(22), steps against the code in a sample (3); SG13G2 a sample's range 26.9 % at mos_fs (28) and
+3σ after trim 2.34 % at mos_ff (2). `docs/datasheets/<kit>_vref.md` has every row and corner.
+
 Why the trim rows fail on SKY130 (steps grow at the fast-P corner where T7 leaves weak inversion)
 and why SG13G2's line and TC trade against each other: `docs/vref_hand_analysis.md` §12 and §5–7.
 
