@@ -463,7 +463,7 @@ def op_vref(netlist: Path, corner: str | None = None, temp: float = 27.0, code: 
     deck = "\n".join([
         f"* op check of {Path(netlist).name}", kit.lib_line(corner), f".include {Path(netlist).resolve()}",
         "XV VDD 0 VREF TRIM0 TRIM1 TRIM2 TRIM3 vref", f"VDD VDD 0 {vdd}", trims,
-        kit.data.get("bench_options", ""), ".control", f"option temp={temp}", "op",
+        kit.data.get("bench_options", ""), ".option klu", ".control", f"option temp={temp}", "op",
         "echo vref $&v(VREF) > op.txt", ".endc", ".end"])
     res = run_one(kit, Deck(f"op_{Path(netlist).stem}", deck, ("op.txt",)))
     return res.values("op.txt")["vref"]

@@ -1128,6 +1128,7 @@ def op_vref(netlist: Path, corner: str = "tt", temp: float = 27.0, code: int | N
     deck = "\n".join([
         f"* vref op check of {Path(netlist).name}", kit.lib_line(corner), f".include {Path(netlist).resolve()}",
         f"XV VDD 0 VREF {code_pins(code)} vref", nodeset(kit, vdd), kit.data.get("bench_options", ""),
+        ".option klu",     # the full extracted network: minutes with the default solver, seconds with KLU
         f"VDD VDD 0 {vdd}", ".control", f"option temp={temp}", "op",
         "echo \"vref $&v(VREF)\" > op.txt", ".endc", ".end"])
     res = run_one(kit, Deck(f"layout_op_{Path(netlist).stem}", deck, ("op.txt",)))
