@@ -1,7 +1,7 @@
 # guardref-tile
 
 ```sh
-make run      # the main job for the default kit (sky130): set up, extract, size, confirm, sign off (full form), datasheet
+make run      # the main job for the default kit (sky130): set up, extract, size, confirm, layout + post-layout check, sign off (full form), datasheet
 make test     # the CI check (pytest): unit tests and both kits' benches; .ci/run calls it
 ```
 
