@@ -58,14 +58,14 @@ layout: venv tools ## vref layout of KIT from its design: draw, DRC, LVS, PEX ->
 pex: venv tools ## layout of KIT, then the benches (PEX_FORM, default short) on its R+C netlist -> build/KIT/vref/pex
 	$(PY) -m guardref pex --kit $(KIT) --form $(PEX_FORM)
 
-# run: a failing post-layout row does not stop the sign-off (the '-'): the datasheet shows both views
-# and `signoff` then fails on either
+# run: a failing post-layout check does not stop the sign-off (the datasheet shows both views);
+# its status is kept and make fails on either
 run: venv tools ## the main job for KIT: extract, hand sizing, confirm, layout + post-layout, sign-off (full form), datasheet
 	$(PY) -m guardref extract --kit $(KIT)
 	$(PY) -m guardref size --kit $(KIT)
 	$(PY) -m guardref confirm --kit $(KIT)
-	-$(PY) -m guardref pex --kit $(KIT) --form $(PEX_FORM)
-	$(PY) -m guardref signoff --kit $(KIT) --form full
+	@st=0; $(PY) -m guardref pex --kit $(KIT) --form $(PEX_FORM) || st=$$?; \
+	$(PY) -m guardref signoff --kit $(KIT) --form full && exit $$st
 
 unit: venv ## the unit tests alone (no kit needed)
 	$(PY) -m pytest -m "not kit"

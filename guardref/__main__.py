@@ -52,18 +52,11 @@ def main(argv=None) -> int:
         elif args.cmd == "signoff":
             from pathlib import Path
             from .flows import signoff_flow
-            from .datasheet import pex_rows
-            from .flows import design_yaml
             out = signoff_flow(args.kit, args.form, Path(args.design).resolve() if args.design else None)
             if not all(r["pass"] for r in out["rows"]):
                 print("error: the design fails the rows marked FAIL above", file=sys.stderr)
                 return 1
-            # the committed design's verdict includes its post-layout view when one was built from it
-            px = None if args.design else pex_rows(args.kit, design_yaml(args.kit))
-            if px and not all(r["pass"] for r in px[0]):
-                print("error: the post-layout view fails: " + ", ".join(r["id"] for r in px[0] if not r["pass"])
-                      + f" (build/{args.kit}/vref/pex/results.json)", file=sys.stderr)
-                return 1
+
         elif args.cmd == "pex":
             from .flows import pex_flow
             out = pex_flow(args.kit, args.form)

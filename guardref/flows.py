@@ -337,8 +337,7 @@ def signoff_flow(kit_name: str, form: str = "short", design: Path | None = None,
 
 def accept_flow(kit_name: str, source: Path | None = None):
     """Make the optimiser's best design the committed one (design.yaml and the vref.spice view)."""
-    from .vref import optimise
-    from .vref.design import design_from_dict, load_design
+    from .vref.design import load_design
     kit = load_kit(kit_name)
     src = source or BUILD / kit.name / "vref" / "optimise" / "best_design.yaml"
     dz = load_design(src)
@@ -430,8 +429,11 @@ def layout_rows(drc: dict, lvs: dict) -> list[dict]:
     """The layout view's own rows, in the form of the spec rows: a rule, not a spec figure, so the
     limits are zero errors and a match (brief: 'zero errors on the kit's full DRC deck', LVS with
     pins and device sizes)."""
-    n_drc = sum(v for k, v in drc.items() if k.endswith("errors") or k == "violations")
-    where = ", ".join(f"{k} {v}" for k, v in drc.items() if k.endswith("errors") or k == "violations")
+    counts = {k: v for k, v in drc.items() if k.endswith("errors") or k == "violations"}
+    if not counts:                                    # no count is no pass
+        raise GuardrefError(f"the DRC run returned no error count: {sorted(drc)}")
+    n_drc = sum(counts.values())
+    where = ", ".join(f"{k} {v}" for k, v in counts.items())
     prop = int(lvs.get("property_errors", 0) or 0)
     return [dict(id="drc_errors", name="DRC errors, kit's full deck", unit="errors", kind="max", limit=0,
                  brief=0, measured=float(n_drc), corner=where, revised=None, **{"pass": n_drc == 0}),
@@ -440,7 +442,9 @@ def layout_rows(drc: dict, lvs: dict) -> list[dict]:
                  corner=str(lvs.get("final") or lvs.get("outcome") or "")[:60],
                  revised=None, **{"pass": bool(lvs.get("match"))}),
             dict(id="lvs_property_errors", name="LVS device-size (property) errors", unit="errors", kind="max",
-                 limit=0, brief=0, measured=float(prop), corner="device W, L, m against the schematic",
+                 limit=0, brief=0, measured=float(prop),
+                 corner=("device W, L, m against the schematic" if "property_errors" in lvs
+                         else "sizes compared inside the match (no tolerance): see lvs_match"),
                  revised=None, **{"pass": prop == 0 and bool(lvs.get("match"))})]
 
 

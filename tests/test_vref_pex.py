@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from guardref.flows import pex_flow
+from guardref.flows import PEX_REDUCTION_TOL, pex_flow
 from guardref.spec import load_spec
 
 pytestmark = pytest.mark.kit
@@ -31,7 +31,7 @@ def test_post_layout_rows_at_typical_extremes_and_monte_carlo(kit, need_kit):
     assert rows["area"]["corner"] == "layout bounding box"
     data = json.loads(out["results"].read_text())
     assert data["view"] == "pex" and data["netlist"].endswith("_pex_bench.spice"), "benches ran on the schematic"
-    assert data["reduction"]["vref_max_diff_mV"] <= 1.0
+    assert data["reduction"]["vref_max_diff_mV"] <= PEX_REDUCTION_TOL * 1e3
     failing = {k: f"{k}: {r['measured']} vs {r['limit']} at {r['corner']}" for k, r in rows.items() if not r["pass"]}
     declared = set(OPEN_ROWS.get(f"{kit}_pex", OPEN_ROWS.get(kit)) or {})
     unexpected = [failing[k] for k in failing if k not in declared]

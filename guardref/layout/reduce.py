@@ -90,19 +90,13 @@ def reduce_netlist(text: str, r_min: float = 1e3) -> tuple[str, dict]:
     devices: "OrderedDict[tuple, list[dict]]" = OrderedDict()
     for l in lines:
         t = l.split()
-        if is_elem(l, "r", 4):
-            counts["r_in"] += 1
+        kind = l[:1].lower()
+        if kind in "rc" and len(t) >= 4:
+            counts[f"{kind}_in"] += 1
             a, b = root(t[1]), root(t[2])
-            if a == b:
+            if a == b:                                # shorted (R below r_min, or C across one)
                 continue
-            counts["r_out"] += 1
-            body.append(" ".join([t[0], a, b] + t[3:]))
-        elif is_elem(l, "c", 4):
-            counts["c_in"] += 1
-            a, b = root(t[1]), root(t[2])
-            if a == b:
-                continue
-            counts["c_out"] += 1
+            counts[f"{kind}_out"] += 1
             body.append(" ".join([t[0], a, b] + t[3:]))
         elif is_elem(l, "x", 3) and _n_nodes(t) != 4:
             # a subcircuit of another arity (SG13G2's ptap1 / ntap1 taps): its nodes renamed only

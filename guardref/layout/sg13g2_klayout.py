@@ -22,9 +22,9 @@ import re
 import shutil
 import subprocess
 import xml.etree.ElementTree as ET
-from dataclasses import dataclass
 from pathlib import Path
 
+from .netlist import Mos, parse_subckt as _parse
 from .. import BUILD, ROOT, GuardrefError
 
 KIT = "sg13g2"
@@ -81,54 +81,15 @@ def _run(cmd, what, cwd=None, env=None, timeout=900) -> subprocess.CompletedProc
 
 
 # ----------------------------------------------------------------------------------- netlist -> chains
-@dataclass
-class Inst:
-    name: str
-    d: str
-    g: str
-    s: str
-    b: str
-    model: str
-    w: float    # um
-    l: float    # um
-    m: int
 
 
-_SI = {"": 1.0, "u": 1e-6, "n": 1e-9, "p": 1e-12, "m": 1e-3, "f": 1e-15, "k": 1e3}
+
+def parse_subckt(text: str, name: str = CELL) -> tuple[list[str], list[Mos]]:
+    """Pins and MOS instances of `.subckt name` (guardref/layout/netlist.py; W, L written in metres)."""
+    return _parse(text, name, um_per_unit=1e6)
 
 
-def _value(text: str) -> float:
-    m = re.fullmatch(r"([-+0-9.eE]+)\s*(meg|[unpmfk]?)", text.strip().lower())
-    if not m:
-        raise GuardrefError(f"cannot read the value {text!r}")
-    return float(m.group(1)) * (1e6 if m.group(2) == "meg" else _SI[m.group(2)])
-
-
-def parse_subckt(text: str, name: str = CELL) -> tuple[list[str], list[Inst]]:
-    """Pins and MOS instances of `.subckt name` in a netlist written by design.subckt()."""
-    pins, insts, inside = None, [], False
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        tok = line.split()
-        if tok[0].lower() == ".subckt" and tok[1] == name:
-            pins, inside = tok[2:], True
-            continue
-        if tok[0].lower() == ".ends":
-            inside = False
-            continue
-        if inside and tok[0][0] in "XxMm":
-            params = dict(t.split("=", 1) for t in tok[6:] if "=" in t)
-            p = {k.lower(): v for k, v in params.items()}
-            insts.append(Inst(tok[0][1:], tok[1], tok[2], tok[3], tok[4], tok[5],
-                              _value(p["w"]) * 1e6, _value(p["l"]) * 1e6, int(float(p.get("m", "1")))))
-    if pins is None:
-        raise GuardrefError(f"no .subckt {name} in the netlist")
-    return pins, insts
-
-
-def chains_of(pins: list[str], insts: list[Inst], models: dict[str, str]) -> list[dict]:
+def chains_of(pins: list[str], insts: list[Mos], models: dict[str, str]) -> list[dict]:
     """Group instances into series chains: runs of devices of one model, W, L, m, gate and bulk
     joined through internal nodes (two S/D connections, not a pin, gate or bulk)."""
     sd: dict[str, list[int]] = {}

@@ -44,6 +44,7 @@ from collections import defaultdict
 from dataclasses import dataclass, replace
 from pathlib import Path
 
+from .netlist import Mos, parse_subckt as _parse
 from .. import BUILD, ROOT, GuardrefError
 
 TCL_DIR = ROOT / "layout" / "sky130" / "vref"
@@ -117,57 +118,9 @@ def _magic(script: str, cwd: Path, what: str, done: str) -> str:
 
 
 # ============================================================================= the netlist
-@dataclass
-class Mos:
-    name: str
-    d: str
-    g: str
-    s: str
-    b: str
-    model: str
-    w: float
-    l: float
-    m: int
-
-    @property
-    def pmos(self) -> bool:
-        return "pfet" in self.model
-
-
 def parse_subckt(text: str, top: str = TOP) -> tuple[list[str], list[Mos]]:
-    """Pins and transistors of `.subckt top` in a SPICE text (instance lines X... d g s b model W= L= m=)."""
-    lines, cur = [], ""
-    for raw in text.splitlines():
-        s = raw.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+"):
-            cur += " " + s[1:]
-            continue
-        if cur:
-            lines.append(cur)
-        cur = s
-    if cur:
-        lines.append(cur)
-    pins, devs, inside = None, [], False
-    for s in lines:
-        t = s.split()
-        if t[0].lower() == ".subckt" and t[1] == top:
-            pins, inside = [p for p in t[2:] if "=" not in p], True
-        elif t[0].lower() == ".ends":
-            inside = False
-        elif inside and t[0][0] in "xXmM":
-            kv = {k.lower(): v for k, v in (x.split("=", 1) for x in t if "=" in x)}
-            pos = [x for x in t[1:] if "=" not in x]
-            if len(pos) < 5:
-                raise GuardrefError(f"netlist: cannot read the instance line '{s}'")
-            name = t[0][1:] if t[0][0] in "xX" else t[0]
-            try:
-                devs.append(Mos(name, *pos[:4], pos[4], float(kv["w"]), float(kv["l"]), int(float(kv.get("m", 1)))))
-            except KeyError:
-                raise GuardrefError(f"netlist: instance '{t[0]}' has no W or L") from None
-    if pins is None:
-        raise GuardrefError(f"netlist: no .subckt {top}")
+    """Pins and transistors of `.subckt top` (guardref/layout/netlist.py), SKY130 devices only."""
+    pins, devs = _parse(text, top)
     for d in devs:
         if "fet_01v8" not in d.model:
             raise GuardrefError(f"netlist: {d.name} is a {d.model}; the layout draws nfet_01v8 / pfet_01v8 only")
